@@ -1,0 +1,5 @@
+import sys
+
+from polnyq.cli import main
+
+sys.exit(main())

@@ -1,0 +1,36 @@
+"""SPICE subcircuits of the cells, written from the plan record."""
+
+from pathlib import Path
+
+import jinja2
+
+TEMPLATES = jinja2.Environment(
+    loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
+    undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+
+
+def caparray_units(record):
+    """One instance a unit: active units on their capacitor's nets, dummies with both plates on vss.
+
+    An in-place dummy keeps its place but has both plates floating, each on a net of its own.
+    """
+    in_place = [tuple(position) for position in record["in_place_dummies"]]
+    units = []
+    for row, names in enumerate(record["grid"]):
+        for col, name in enumerate(names):
+            tag = f"{row}_{col}"
+            if name == "ring":
+                units.append({"name": f"xdummy_{tag}", "top": record["supply"], "bottom": record["supply"]})
+            elif (row, col) in in_place:
+                units.append({"name": f"x{name}_{tag}", "top": f"float_top_{tag}", "bottom": f"float_bot_{tag}"})
+            else:
+                capacitor = record["capacitors"][name]
+                units.append({"name": f"x{name}_{tag}", "top": capacitor["top"], "bottom": capacitor["bottom"]})
+    return units
+
+
+def caparray(plan_record):
+    record = plan_record["caparray"]
+    return TEMPLATES.get_template("caparray.spice.j2").render(
+        spec=plan_record["spec"], ports=record["ports"], units=caparray_units(record),
+        w=f"{record['unit']['w_um']:g}", l=f"{record['unit']['l_um']:g}")

@@ -1,0 +1,200 @@
+"""The frozen design record that the netlist writer and the layout compiler read."""
+
+import json
+from pathlib import Path
+
+from polnyq import spec as specs
+from polnyq.layout import rules
+
+SIDES = ("p", "n")
+RING = "ring"
+
+# rough unit pitch beyond the capm, used only to pick the array's aspect ratio
+PITCH_EXTRA_X_UM = 2.0
+PITCH_EXTRA_Y_UM = 7.0
+
+
+def unit_capacitance(width_um, length_um):
+    """Kit model at the nominal corner: C = Ca (W + dW)(L + dW)."""
+    return rules.MIM_AREA_F_PER_UM2 * (width_um + rules.MIM_GROWTH_UM) * (length_um + rules.MIM_GROWTH_UM)
+
+
+def side_grid(units, width_um, length_um):
+    """Rows and columns of one side's units, rows even so that the ABBA row order is point symmetric."""
+    total = sum(units.values())
+    best = None
+    for rows in range(2, total + 1, 2):
+        if total % rows:
+            continue
+        cols = total // rows
+        height = (2 * rows + 2) * (length_um + PITCH_EXTRA_Y_UM)
+        width = (cols + 2) * (width_um + PITCH_EXTRA_X_UM)
+        score = abs(height - width)
+        if best is None or score < best[0]:
+            best = (score, rows, cols)
+    return best[1], best[2]
+
+
+def spread_columns(count, cols, row):
+    """Evenly spaced starting columns for one row's C1 units, staggered by row."""
+    step = cols / count
+    return [int((row * step / 2 + k * step) % cols) for k in range(count)]
+
+
+def cross_moment(choice, rows, cols, side_rows):
+    """Sum of x*y over one capacitor's units; zero means its quadratic gradient error matches its twin's."""
+    total = 0.0
+    for row, columns in zip(side_rows, choice):
+        y = row - (rows - 1) / 2
+        for column in columns:
+            total += (column - (cols - 1) / 2) * y
+    return 2 * total
+
+
+def adjacency(choice, cols):
+    hits = 0
+    for columns in choice:
+        taken = sorted(set(columns) | {cols - 1 - c for c in columns})
+        hits += sum(1 for a, b in zip(taken, taken[1:]) if b - a == 1)
+    for upper, lower in zip(choice, choice[1:]):
+        hits += len(set(upper) & set(lower))
+    return hits
+
+
+def place_side(units, rows_side, cols, primary_rows, grid_rows):
+    """C1 positions of one side in its primary rows; C2 takes the mirrored column of each.
+
+    The other half of the side's rows is the point image of the primary half, so each capacitor's
+    centroid sits on the array centre, and every column pair holds as many C1 as C2 units.
+    """
+    per_row = [units["c1"] // rows_side] * (rows_side // 2)
+    for k in range(units["c1"] // 2 - sum(per_row)):
+        per_row[k] += 1
+
+    def legal(columns):
+        return (len(set(columns)) == len(columns)
+                and all(cols - 1 - c not in columns and 2 * c + 1 != cols for c in columns))
+
+    choice = []
+    for index, count in enumerate(per_row):
+        columns = spread_columns(count, cols, index)
+        while not legal(columns):
+            columns = sorted({(c + 1) % cols for c in columns} if len(set(columns)) == len(columns)
+                             else set(range(count)))
+        choice.append(sorted(columns))
+
+    def cost(option):
+        return (adjacency(option, cols), abs(cross_moment(option, grid_rows, cols, primary_rows)))
+
+    # deterministic first-improvement search over single moves
+    best = cost(choice)
+    improved = True
+    while improved:
+        improved = False
+        for index in range(len(choice)):
+            for slot in range(len(choice[index])):
+                for column in range(cols):
+                    trial = [list(c) for c in choice]
+                    trial[index][slot] = column
+                    if not legal(trial[index]):
+                        continue
+                    trial[index].sort()
+                    value = cost(trial)
+                    if value < best:
+                        best, choice, improved = value, trial, True
+    return choice
+
+
+def build_caparray(spec):
+    units = dict(spec.units)
+    rows_side, cols = side_grid(units, spec.unit_w_um, spec.unit_l_um)
+    active_rows = 2 * rows_side
+    rows, columns = active_rows + 2, cols + 2
+
+    # ABBA order of the sides over the active rows
+    side_of = ["p" if ((row + 1) // 2) % 2 == 0 else "n" for row in range(active_rows)]
+    grid = [[RING] * columns for _ in range(rows)]
+    for side in SIDES:
+        own = [row for row in range(active_rows) if side_of[row] == side]
+        primary = own[: len(own) // 2]
+        choice = place_side(units, rows_side, cols, [r + 1 for r in primary], rows)
+        for row, c1_columns in zip(primary, choice):
+            mirror_row = active_rows - 1 - row
+            for col in range(cols):
+                grid[row + 1][col + 1] = f"cfb{side}"
+                grid[mirror_row + 1][cols - col] = f"cfb{side}"
+            for col in c1_columns:
+                grid[row + 1][col + 1] = f"c1{side}"
+                grid[row + 1][cols - col] = f"c2{side}"
+                grid[mirror_row + 1][cols - col] = f"c1{side}"
+                grid[mirror_row + 1][col + 1] = f"c2{side}"
+
+    # in-place dummies by capacitor and index in row-major order
+    order = {}
+    for row in range(rows):
+        for col in range(columns):
+            order.setdefault(grid[row][col], []).append([row, col])
+    in_place = []
+    for name, index in spec.in_place_dummies:
+        if not 0 <= index < len(order[name]):
+            raise specs.SpecError(f"{spec.path}: capacitors.in_place_dummies names {name} unit {index}, "
+                                  f"but {name} has {len(order[name])} units")
+        in_place.append(order[name][index])
+
+    capacitors = {}
+    for side in SIDES:
+        for kind in specs.CAPACITORS:
+            name = f"{kind}{side}"
+            placed = order[name]
+            capacitors[name] = {
+                "units": len(placed),
+                "active": sum(1 for position in placed if position not in in_place),
+                "top": f"{name}_top",
+                "bottom": f"{name}_bot",
+            }
+    unit_ff = unit_capacitance(spec.unit_w_um, spec.unit_l_um) * 1e15
+    return {
+        "cell": "caparray",
+        "unit": {"w_um": spec.unit_w_um, "l_um": spec.unit_l_um, "c_ff": round(unit_ff, 3),
+                 "equation": "C = 2 fF/um2 (W + 0.15 um)(L + 0.15 um)"},
+        "rows": rows,
+        "cols": columns,
+        "side_of_row": [RING] + side_of + [RING],
+        "grid": grid,
+        "in_place_dummies": in_place,
+        "capacitors": capacitors,
+        "supply": "vss",
+        "ports": [capacitors[n][end] for n in capacitors for end in ("top", "bottom")] + ["vss"],
+    }
+
+
+def build(spec_path):
+    spec = specs.load(spec_path)
+    return {
+        "generator": "polnyq.plan",
+        "spec": str(spec_path),
+        "design": {
+            "fs_hz": spec.fs, "master_clock_hz": spec.master_clock, "osr": spec.osr,
+            "band_hz": [spec.band_low, spec.band_edge], "vref_v": spec.vref,
+            "full_scale": spec.full_scale, "a1_built": spec.a1_built,
+            "coefficients": list(spec.coefficients), "vdd_v": [spec.vdd_min, spec.vdd_max],
+            "temp_c": [spec.temp_min, spec.temp_max], "vcm_v": spec.vcm,
+            "cm_tolerance_v": spec.cm_tolerance,
+        },
+        "caparray": build_caparray(spec),
+    }
+
+
+def write(spec_path, out_path):
+    record = build(spec_path)
+    out_path = Path(out_path)
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    out_path.write_text(json.dumps(record, indent=1) + "\n")
+    return record
+
+
+def read(path):
+    path = Path(path)
+    if not path.exists():
+        raise FileNotFoundError(f"{path}: no plan record; run 'make plan' first")
+    return json.loads(path.read_text())

@@ -1,0 +1,170 @@
+"""Reading and checking a modulator spec."""
+
+import math
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from polnyq.layout import rules
+
+PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "µ": 1e-6, "m": 1e-3, "": 1.0,
+          "k": 1e3, "M": 1e6, "G": 1e9}
+QUANTITY = re.compile(r"^\s*([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*([fpnuµmkMG]?)(Hz|V|C|m|F|s|A)\s*$")
+
+# key: (section, unit) where unit None means a plain number
+KEYS = {
+    "modulator.loop": str,
+    "modulator.coefficients": list,
+    "modulator.a1_built": float,
+    "modulator.fs": "Hz",
+    "modulator.master_clock": "Hz",
+    "modulator.osr": int,
+    "modulator.band_low": "Hz",
+    "modulator.vref": "V",
+    "modulator.full_scale": float,
+    "operating.vdd_min": "V",
+    "operating.vdd_max": "V",
+    "operating.temp_min": "C",
+    "operating.temp_max": "C",
+    "operating.vcm": "V",
+    "operating.cm_tolerance": "V",
+    "capacitors.unit_w": "m",
+    "capacitors.unit_l": "m",
+    "capacitors.c1_units": int,
+    "capacitors.c2_units": int,
+    "capacitors.cfb_units": int,
+    "capacitors.in_place_dummies": list,
+}
+
+CAPACITORS = ("c1", "c2", "cfb")
+
+
+class SpecError(ValueError):
+    pass
+
+
+def quantity(text, unit, key, path):
+    """'10 MHz' -> 1e7 for unit 'Hz'; temperatures stay in degrees C."""
+    if not isinstance(text, str):
+        raise SpecError(f"{path}: {key} must be a quantity with its unit, such as '1 {unit}', not {text!r}")
+    match = QUANTITY.match(text)
+    if not match:
+        raise SpecError(f"{path}: {key} = {text!r} is not a number with a unit")
+    number, prefix, found = match.groups()
+    if found != unit or (unit == "C" and prefix):
+        raise SpecError(f"{path}: {key} = {text!r} has the wrong unit, expected {unit}")
+    return float(number) * PREFIX[prefix]
+
+
+@dataclass(frozen=True)
+class Spec:
+    path: str
+    loop: str
+    coefficients: tuple
+    a1_built: float
+    fs: float
+    master_clock: float
+    osr: int
+    band_low: float
+    vref: float
+    full_scale: float
+    vdd_min: float
+    vdd_max: float
+    temp_min: float
+    temp_max: float
+    vcm: float
+    cm_tolerance: float
+    unit_w_um: float
+    unit_l_um: float
+    units: dict
+    in_place_dummies: tuple
+
+    @property
+    def band_edge(self):
+        return self.fs / (2 * self.osr)
+
+
+def load(path):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise SpecError(f"{path}: no such spec file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SpecError(f"{path}: not valid TOML ({error})") from None
+
+    values = {}
+    for key, kind in KEYS.items():
+        section, name = key.split(".")
+        if name not in data.get(section, {}):
+            raise SpecError(f"{path}: missing key {key}")
+        raw = data[section][name]
+        if isinstance(kind, str):
+            values[name] = quantity(raw, kind, key, path)
+        elif kind is int:
+            if isinstance(raw, bool) or not isinstance(raw, int):
+                raise SpecError(f"{path}: {key} must be a whole number, not {raw!r}")
+            values[name] = raw
+        elif kind is float:
+            if isinstance(raw, bool) or not isinstance(raw, (int, float)):
+                raise SpecError(f"{path}: {key} must be a number, not {raw!r}")
+            values[name] = float(raw)
+        elif not isinstance(raw, kind):
+            raise SpecError(f"{path}: {key} must be a {kind.__name__}, not {raw!r}")
+        else:
+            values[name] = raw
+    for section, table in data.items():
+        for name in table:
+            if f"{section}.{name}" not in KEYS:
+                raise SpecError(f"{path}: unknown key {section}.{name}")
+
+    # ranges
+    def positive(key, value):
+        if not value > 0 or not math.isfinite(value):
+            raise SpecError(f"{path}: {key} must be positive, not {value}")
+
+    for key in ("fs", "master_clock", "osr", "vref", "full_scale", "a1_built"):
+        positive(f"modulator.{key}", values[key])
+    if values["vdd_min"] > values["vdd_max"]:
+        raise SpecError(f"{path}: operating.vdd_min is above operating.vdd_max")
+    if values["temp_min"] > values["temp_max"]:
+        raise SpecError(f"{path}: operating.temp_min is above operating.temp_max")
+    if not all(isinstance(c, (int, float)) and not isinstance(c, bool) for c in values["coefficients"]):
+        raise SpecError(f"{path}: modulator.coefficients must be numbers")
+
+    units = {}
+    for name in CAPACITORS:
+        count = values[f"{name}_units"]
+        if count < 2 or count % 2:
+            raise SpecError(f"{path}: capacitors.{name}_units must be even and at least 2 "
+                            f"for a common-centroid array, not {count}")
+        units[name] = count
+    if units["c1"] != units["c2"]:
+        raise SpecError(f"{path}: capacitors.c1_units and c2_units must be equal in double sampling")
+
+    width_um = round(values["unit_w"] * 1e9) / 1000
+    length_um = round(values["unit_l"] * 1e9) / 1000
+    for key, size in (("capacitors.unit_w", width_um), ("capacitors.unit_l", length_um)):
+        if size < rules.CAPM_1 / 1000:
+            raise SpecError(f"{path}: {key} = {size:g} um is below the kit's minimum capm width "
+                            f"of {rules.CAPM_1 / 1000:g} um (capm.1)")
+        if size > rules.CAPM_6 / 1000:
+            raise SpecError(f"{path}: {key} = {size:g} um is above the largest capm side "
+                            f"of {rules.CAPM_6 / 1000:g} um (capm.6)")
+
+    dummies = []
+    for entry in values["in_place_dummies"]:
+        if (not isinstance(entry, list) or len(entry) != 2 or entry[0] not in
+                [f"{c}{s}" for c in CAPACITORS for s in "pn"] or not isinstance(entry[1], int)):
+            raise SpecError(f"{path}: capacitors.in_place_dummies entries are [name, index] "
+                            f"with name such as 'c1p', not {entry!r}")
+        dummies.append((entry[0], entry[1]))
+
+    return Spec(path=str(path), loop=values["loop"], coefficients=tuple(values["coefficients"]),
+                a1_built=values["a1_built"], fs=values["fs"], master_clock=values["master_clock"],
+                osr=values["osr"], band_low=values["band_low"], vref=values["vref"],
+                full_scale=values["full_scale"], vdd_min=values["vdd_min"], vdd_max=values["vdd_max"],
+                temp_min=values["temp_min"], temp_max=values["temp_max"], vcm=values["vcm"],
+                cm_tolerance=values["cm_tolerance"],
+                unit_w_um=width_um, unit_l_um=length_um, units=units, in_place_dummies=tuple(dummies))
