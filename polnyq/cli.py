@@ -40,6 +40,16 @@ def command_check_rings(args):
     return rings.run(args.gds, args.cell)
 
 
+def command_caps(args):
+    from polnyq import capacitance
+    return capacitance.report(args.netlist, args.plan)
+
+
+def command_loop(args):
+    from polnyq.loop import command
+    return command.run(args)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="polnyq", description="SC modulator front-end sizing and array compiler")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -70,9 +80,18 @@ def main(argv=None):
     sub.add_argument("cell")
     sub.set_defaults(run=command_check_rings)
 
+    from polnyq.loop.arguments import add_parser as add_loop_parser
+    sub = add_loop_parser(commands)
+    sub.set_defaults(run=command_loop)
+
+    sub = commands.add_parser("caps", help="port capacitances of an extracted caparray against the hand calculation")
+    sub.add_argument("netlist")
+    sub.add_argument("--plan", default="build/plan/integrator.json")
+    sub.set_defaults(run=command_caps)
+
     args = parser.parse_args(argv)
     try:
         return args.run(args) or 0
-    except (ValueError, FileNotFoundError) as error:
+    except (ValueError, FileNotFoundError, RuntimeError) as error:
         print(f"polnyq {args.command}: {error}", file=sys.stderr)
         return 2

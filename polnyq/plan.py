@@ -36,9 +36,10 @@ def side_grid(units, width_um, length_um):
 
 
 def spread_columns(count, cols, row):
-    """Evenly spaced starting columns for one row's C1 units, staggered by row."""
-    step = cols / count
-    return [int((row * step / 2 + k * step) % cols) for k in range(count)]
+    """Evenly spaced starting columns for one row's C1 units in the left half, staggered by row."""
+    half = cols // 2
+    step = half / count
+    return sorted({int(row * step / 2 + k * step) % half for k in range(count)})
 
 
 def cross_moment(choice, rows, cols, side_rows):
@@ -65,23 +66,25 @@ def place_side(units, rows_side, cols, primary_rows, grid_rows):
     """C1 positions of one side in its primary rows; C2 takes the mirrored column of each.
 
     The other half of the side's rows is the point image of the primary half, so each capacitor's
-    centroid sits on the array centre, and every column pair holds as many C1 as C2 units.
+    centroid sits on the array centre, and every column holds as many C1 as C2 units. In a row the
+    C1 units share one half and C2 the other.
     """
     per_row = [units["c1"] // rows_side] * (rows_side // 2)
     for k in range(units["c1"] // 2 - sum(per_row)):
         per_row[k] += 1
 
+    # all C1 units of a row on one half, so C1 and C2 of the row get mirror-image tracks
     def legal(columns):
-        return (len(set(columns)) == len(columns)
-                and all(cols - 1 - c not in columns and 2 * c + 1 != cols for c in columns))
+        halves = {2 * c + 1 < cols for c in columns}
+        return (len(set(columns)) == len(columns) and len(halves) == 1
+                and all(2 * c + 1 != cols for c in columns))
 
     choice = []
     for index, count in enumerate(per_row):
         columns = spread_columns(count, cols, index)
-        while not legal(columns):
-            columns = sorted({(c + 1) % cols for c in columns} if len(set(columns)) == len(columns)
-                             else set(range(count)))
-        choice.append(sorted(columns))
+        if len(columns) != count:
+            raise ValueError(f"{count} C1 units do not fit in half of a {cols}-column row")
+        choice.append(columns)
 
     def cost(option):
         return (adjacency(option, cols), abs(cross_moment(option, grid_rows, cols, primary_rows)))
@@ -92,16 +95,22 @@ def place_side(units, rows_side, cols, primary_rows, grid_rows):
     while improved:
         improved = False
         for index in range(len(choice)):
+            trials = []
             for slot in range(len(choice[index])):
                 for column in range(cols):
                     trial = [list(c) for c in choice]
                     trial[index][slot] = column
-                    if not legal(trial[index]):
-                        continue
-                    trial[index].sort()
-                    value = cost(trial)
-                    if value < best:
-                        best, choice, improved = value, trial, True
+                    trials.append(trial)
+            flipped = [list(c) for c in choice]
+            flipped[index] = [cols - 1 - c for c in choice[index]]
+            trials.append(flipped)
+            for trial in trials:
+                if not legal(trial[index]):
+                    continue
+                trial[index].sort()
+                value = cost(trial)
+                if value < best:
+                    best, choice, improved = value, trial, True
     return choice
 
 

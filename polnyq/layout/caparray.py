@@ -1,10 +1,10 @@
 """Common-centroid MIM array: C1, C2 and CFB of both sides inside a ring of dummy units.
 
 Units sit on a grid of rows with a routing channel above each row. The lower band of a channel
-holds met3 tracks for the top plates of the row below (met4 stubs drop onto them with via3), the
-upper band met4 tracks for the bottom plates of the row above (met3 stubs rise onto them). Top-plate
-tracks run left to met4 spines, bottom-plate tracks right to met3 spines, so no wire ever crosses
-another on its own layer. Ring dummies tie both plates to a met2 ring labelled vss.
+holds met3 tracks for the top plates of the row below, the upper band met4 tracks for the bottom
+plates of the row above. Tracks end on spines at both sides, bottom plates on met2 (inner) and top
+plates on met4 (outer). The drawing is mirror symmetric about the vertical centre line with C1 and
+C2 exchanged, so C1 and C2 of a side see the same wiring.
 """
 
 from polnyq.layout import rules
@@ -20,6 +20,15 @@ EXTENSION = 2000      # outward met3 strip of a ring dummy, for via2 and via3
 SPINE_CLEARANCE = 600
 
 
+def twin(name):
+    """The capacitor that the mirror image puts in place of this one."""
+    if name.startswith("c1"):
+        return "c2" + name[2:]
+    if name.startswith("c2"):
+        return "c1" + name[2:]
+    return name
+
+
 class Geometry:
     def __init__(self, record):
         self.record = record
@@ -29,31 +38,36 @@ class Geometry:
         self.cols = record["cols"]
         self.grid = record["grid"]
         self.side = record["side_of_row"]
-        self.tracks = max(self.nets_per_row(row) for row in range(self.rows))
+        self.tracks = max(len(self.groups(row)) for row in range(self.rows))
         band = self.tracks * TRACK + (self.tracks - 1) * TRACK_SPACE
         self.lower = self.length + rules.CAPM_11               # first top-plate track, from capm bottom
         self.upper = self.lower + band + rules.MET4_2 + 100      # first bottom-plate track
         # met4 plate of the row above clears the last track by the wide-metal spacing
         self.pitch_y = self.upper + band + rules.MET4_WIDE_SPACING + 200
         self.pitch_x = self.width + 2 * rules.CAPM_3 + GAP_X
+        self.centre_x = (self.cols - 1) * self.pitch_x / 2 + self.width / 2
 
-    def nets_per_row(self, row):
-        return len(self.kinds(row))
-
-    def kinds(self, row):
+    def groups(self, row):
+        """Nets of a row by track: C1 and C2 share the first (one per half), CFB has the second."""
         if self.side[row] == "ring":
             return []
-        names = sorted({name for name in self.grid[row] if name != "ring"})
-        c1, c2, cfb = (f"c1{self.side[row]}", f"c2{self.side[row]}", f"cfb{self.side[row]}")
-        ordered = [c1, cfb, c2] if self.side_index(row) % 2 == 0 else [c2, cfb, c1]
-        return [name for name in ordered if name in names]
+        present = {name for name in self.grid[row] if name != "ring"}
+        side = self.side[row]
+        groups = [[name for name in (f"c1{side}", f"c2{side}") if name in present],
+                  [name for name in (f"cfb{side}",) if name in present]]
+        return [group for group in groups if group]
 
-    def side_index(self, row):
-        """Index of the row among the active rows of its side."""
-        return sum(1 for r in range(row) if self.side[r] == self.side[row])
+    def track_index(self, row, name):
+        return next(index for index, group in enumerate(self.groups(row)) if name in group)
+
+    def columns(self, row, name):
+        return [col for col in range(self.cols) if self.grid[row][col] == name]
 
     def origin(self, row, col):
         return col * self.pitch_x, row * self.pitch_y
+
+    def mirror(self, x):
+        return 2 * self.centre_x - x
 
     def top_track(self, row, index):
         y = row * self.pitch_y + self.lower + index * (TRACK + TRACK_SPACE)
@@ -74,10 +88,10 @@ def draw_unit(canvas, g, x, y):
     canvas.box(rules.MET4, x + 200, y + 200, x + w - 200, y + l - 200)
 
 
-def two_vias(canvas, cx, bottom, top):
+def two_vias(canvas, cx, bottom, top, via=rules.VIA3):
     cy = (bottom + top) / 2
     for dx in (-200, 200):
-        canvas.box(rules.VIA3, cx + dx - 100, cy - 100, cx + dx + 100, cy + 100)
+        canvas.box(via, cx + dx - 100, cy - 100, cx + dx + 100, cy + 100)
 
 
 def draw_ring_dummy(canvas, g, row, col, x, y):
@@ -117,59 +131,129 @@ def draw_ring_dummy(canvas, g, row, col, x, y):
             canvas.via_row(rules.VIA2, rules.VIA2_1, 800, int((w - 1000) // 800), x + 600, via2_y)
 
 
+def spines(g, names):
+    """Left spine (left, right) of every net end; the right ones are mirror images of the twin's."""
+    e = rules.CAPM_3
+    edge = -e - EXTENSION - SPINE_CLEARANCE
+    left = {}
+    for index, name in enumerate(names):
+        right = edge - index * (SPINE + SPINE_SPACE)
+        left[(name, "bottom")] = (right - SPINE, right)
+    edge = edge - len(names) * (SPINE + SPINE_SPACE) - SPINE_CLEARANCE + SPINE_SPACE
+    for index, name in enumerate(names):
+        right = edge - index * (SPINE + SPINE_SPACE)
+        left[(name, "top")] = (right - SPINE, right)
+    return left
+
+
+def spine_x(g, left_spines, name, end, side):
+    """Spine (left, right) of a net end at the left or right side of the array."""
+    if side == "left":
+        return left_spines[(name, end)]
+    a, b = left_spines[(twin(name), end)]
+    return g.mirror(b), g.mirror(a)
+
+
+def bottom_landing(canvas, spine, bottom, top):
+    """Via3 from the met4 track onto a met3 pad, via2 from the pad down to the met2 spine."""
+    a, b = spine
+    centre_y = (bottom + top) / 2
+    canvas.box(rules.MET3, a, bottom, b, top)
+    for x, via in (((a + b) / 2 - 250, rules.VIA3), ((a + b) / 2 + 250, rules.VIA2)):
+        canvas.box(via, x - 100, centre_y - 100, x + 100, centre_y + 100)
+
+
 def build(record, path):
     g = Geometry(record)
     canvas = Canvas(record["cell"])
     in_place = [tuple(position) for position in record["in_place_dummies"]]
     capacitors = record["capacitors"]
     w, l, e = g.width, g.length, rules.CAPM_3
-    first_col_x = g.origin(0, 1)[0]
-    last_col_x = g.origin(0, g.cols - 2)[0]
+    left_spines = spines(g, list(capacitors))
 
-    # spines: top-plate nets on met4 at the left, bottom-plate nets on met3 at the right
-    names = list(capacitors)
-    left_edge = -e - EXTENSION - SPINE_CLEARANCE
-    right_edge = g.origin(0, g.cols - 1)[0] + w + e + EXTENSION + SPINE_CLEARANCE
-    spine_bottom = g.pitch_y * 0 + g.lower
-    spine_top = (g.rows - 1) * g.pitch_y - 200
-    left_spine, right_spine = {}, {}
-    for index, name in enumerate(names):
-        right = left_edge - index * (SPINE + SPINE_SPACE)
-        left_spine[name] = (right - SPINE, right)
-        canvas.box(rules.MET4, right - SPINE, spine_bottom, right, spine_top)
-        canvas.pin(rules.MET4, capacitors[name]["top"], right - SPINE, spine_top - 2000, right, spine_top)
-        left = right_edge + index * (SPINE + SPINE_SPACE)
-        right_spine[name] = (left, left + SPINE)
-        canvas.box(rules.MET3, left, spine_bottom, left + SPINE, spine_top)
-        canvas.pin(rules.MET3, capacitors[name]["bottom"], left, spine_top - 2000, left + SPINE, spine_top)
-    track_left = min(a for a, _ in left_spine.values())
-    track_right = max(b for _, b in right_spine.values())
-
-    # tracks in each channel
+    # tracks in each channel, each ending on the spine at its own side
+    used = set()
     for row in range(g.rows):
-        for index, name in enumerate(g.kinds(row)):
-            bottom, top = g.top_track(row, index)
-            canvas.box(rules.MET3, track_left, bottom, last_col_x + w / 2 + STUB / 2, top)
-            two_vias(canvas, sum(left_spine[name]) / 2, bottom, top)
-            bottom, top = g.bottom_track(row, index)
-            canvas.box(rules.MET4, first_col_x + w / 2 - STUB / 2, bottom, track_right, top)
-            two_vias(canvas, sum(right_spine[name]) / 2, bottom, top)
+        for index, group in enumerate(g.groups(row)):
+            for name in group:
+                columns = g.columns(row, name)
+                centres = [g.origin(row, col)[0] + w / 2 for col in columns]
+                if name.startswith("cfb"):
+                    sides = ("left", "right")
+                    reach = None
+                elif all(2 * col + 1 < g.cols for col in columns):
+                    sides = ("left",)
+                    reach = max(centres) + STUB / 2
+                elif all(2 * col + 1 > g.cols for col in columns):
+                    sides = ("right",)
+                    reach = min(centres) - STUB / 2
+                else:
+                    raise ValueError(f"{name} has units on both halves of row {row}")
+                for end in ("top", "bottom"):
+                    ends = [spine_x(g, left_spines, name, end, side) for side in sides]
+                    span = [x for spine in ends for x in spine] + ([reach] if reach is not None else [])
+                    if end == "top":
+                        bottom, top = g.top_track(row, index)
+                        canvas.box(rules.MET3, min(span), bottom, max(span), top)
+                        for spine in ends:
+                            two_vias(canvas, sum(spine) / 2, bottom, top)
+                    else:
+                        bottom, top = g.bottom_track(row, index)
+                        canvas.box(rules.MET4, min(span), bottom, max(span), top)
+                        for spine in ends:
+                            bottom_landing(canvas, spine, bottom, top)
+                    used.update((name, end, side) for side in sides)
+
+    # straps join the left and right spines of C1 and C2, top plates above the array and
+    # bottom plates below it, so that no strap runs beside one of the other plate
+    y_top = (g.rows - 1) * g.pitch_y + l + e + EXTENSION
+    y_bottom = -e - EXTENSION
+    pitch = TRACK + TRACK_SPACE
+    reach = {"top": g.bottom_track(1, 0)[0] - 1000, "bottom": g.top_track(g.rows - 2, g.tracks - 1)[1] + 1000}
+    for end in ("top", "bottom"):
+        straps = [(name, end) for side in ("p", "n") for name in (f"c1{side}", f"c2{side}")
+                  if (name, end, "left") in used and (name, end, "right") in used]
+        for index, (name, _) in enumerate(straps):
+            if end == "top":
+                bottom = y_top + SPINE_CLEARANCE + 400 + index * pitch
+            else:
+                bottom = y_bottom - SPINE_CLEARANCE - 400 - TRACK - index * pitch
+            top = bottom + TRACK
+            ends = [spine_x(g, left_spines, name, end, side) for side in ("left", "right")]
+            canvas.box(rules.MET3, min(x for spine in ends for x in spine), bottom,
+                       max(x for spine in ends for x in spine), top)
+            for spine in ends:
+                two_vias(canvas, sum(spine) / 2, bottom, top, rules.VIA3 if end == "top" else rules.VIA2)
+        if end == "top":
+            limits = (reach["top"], y_top + SPINE_CLEARANCE + 400 + len(straps) * pitch + 600)
+        else:
+            limits = (y_bottom - SPINE_CLEARANCE - 400 - len(straps) * pitch - 600, reach["bottom"])
+        reach[end] = limits
+
+    # spines, with a pin on each
+    for name, end, side in sorted(used):
+        a, b = spine_x(g, left_spines, name, end, side)
+        low, high = reach[end]
+        metal = rules.MET4 if end == "top" else rules.MET2
+        canvas.box(metal, a, low, b, high)
+        if end == "top":
+            canvas.pin(metal, capacitors[name][end], a, high - 2000, b, high)
+        else:
+            canvas.pin(metal, capacitors[name][end], a, low, b, low + 2000)
 
     # units and their stubs
     for row in range(g.rows):
-        kinds = g.kinds(row)
         for col in range(g.cols):
             name = g.grid[row][col]
             x, y = g.origin(row, col)
+            draw_unit(canvas, g, x, y)
             if name == "ring":
-                draw_unit(canvas, g, x, y)
                 draw_ring_dummy(canvas, g, row, col, x, y)
                 continue
-            draw_unit(canvas, g, x, y)
             if (row, col) in in_place:
                 continue
             centre = x + w / 2
-            index = kinds.index(name)
+            index = g.track_index(row, name)
             bottom, top = g.top_track(row, index)
             canvas.box(rules.MET4, centre - STUB / 2, y + l - 1000, centre + STUB / 2, top)
             two_vias(canvas, centre, bottom, top)
@@ -180,8 +264,6 @@ def build(record, path):
     # vss ring under the ring dummies' strips
     x_left = -e - EXTENSION
     x_right = g.origin(0, g.cols - 1)[0] + w + e + EXTENSION
-    y_bottom = -e - EXTENSION
-    y_top = (g.rows - 1) * g.pitch_y + l + e + EXTENSION
     canvas.box(rules.MET2, x_left, y_bottom, x_left + EXTENSION, y_top)
     canvas.box(rules.MET2, x_right - EXTENSION, y_bottom, x_right, y_top)
     canvas.box(rules.MET2, x_left, y_bottom, x_right, y_bottom + EXTENSION)
