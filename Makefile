@@ -1,6 +1,7 @@
 # polnyq: plan, netlists and GDS of every cell, merged into one library
 
 VENV ?= .venv
+BASE_PYTHON ?= python3
 PYTHON ?= $(VENV)/bin/python
 SPEC ?= specs/integrator.toml
 CELLS = caparray
@@ -13,7 +14,7 @@ GDS = $(CELLS:%=build/gds/%.gds)
 all: netlists gds build/gds/integrator.gds
 
 $(VENV)/bin/python:
-	python3 -m venv $(VENV)
+	$(BASE_PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 
 plan: $(PLAN)

@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed once before any design work, from the requirements and the plan alone, with small models and short ngspice runs on the kit's models. A second review of the plan and the specification, by reading only, added the summing-node case at the end of the table. Each row below gives the failing case in our words, its severity, what the plan does about it, and the test or run that covers it. Where the part is not built yet, the row names the pending row that holds it open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - The folded cascode slews each side with at most half the tail current, and with folding sources under the whole tail the branch that takes it cuts off. CFB kicks the output the wrong way at the charge dump, the switches and the high-cap corner slow it further. The first budget missed the 40 ns row by up to 2.6 times at ss.
+     - blocker
+     - Settling is predicted by a large-signal half-circuit step model (slew, kick, switch resistance up to 300 ohm, second pole) with gm/Id from the ss, 85 C tables, and I_fold >= 1.2 I_tail. Supply current is 2 I_fold plus bias.
+     - Not built yet (polnyq:sizing:ota, polnyq:bench:settling).
+   * - 2
+     - Flicker of the 3.3 V input devices is large: a 57/0.5 um nfet at 65 uA alone gives about 19 uV in band, so the pair breaks the 25 uV row.
+     - blocker
+     - The noise budget carries a flicker term from 20 Hz. Device type and gate area come from .noise tables with flicker held to 20% of the noise power. The OTA is chopped if beta falls under 0.7.
+     - Not built yet (issue 4, polnyq:sizing:ota, polnyq:bench:noise).
+   * - 3
+     - .noise through a fully-on 3.3 V switch reads kT/C 23 to 32% low in power, so transient noise sized from it would pass a design that fails.
+     - major
+     - The injected noise is sized from .noise with each on-switch replaced by its on-resistance.
+     - Not built yet (issue 4, polnyq:sizing:ktc).
+   * - 4
+     - The transient noise figure scatters by about 8% rms from run to run, so a design near the row fails some CI runs.
+     - major
+     - The record is long enough for 5% rms scatter or less, the scatter is printed with the figure, and the white part is sized for 17 uV.
+     - Not built yet (polnyq:bench:noise).
+   * - 5
+     - Halving the input pair's W at fixed current moves gm by only 8 to 19%, so an honestly sized design fails neither settling nor noise under that fault.
+     - major
+     - No margin cap. The sizing tool predicts both rows under the fault, and an entry that neither row catches stays listed as a miss.
+     - Not built yet (polnyq:fault:input_w_halved).
+   * - 6
+     - Removing one C1 unit breaks the equal row and column counts of the array, so the build crashes instead of failing a row.
+     - major
+     - The fault turns the unit into an in-place dummy that keeps its place, which gives delta = -4.3%.
+     - Built: any unit can be marked in place in the spec (``capacitors.in_place_dummies``). ``tests/test_caparray.py`` holds that it lowers the active count in GDS and netlist by one and moves no unit. The fault itself waits for the delta bench (polnyq:fault:c1_unit_removed).
+   * - 7
+     - With the clocks stopped the summing nodes and the CMFB control node see only capacitors, so the operating point is arbitrary, and a single-ended probe reads mostly the common-mode loop.
+     - major
+     - The OTA is its own cell with a CMFB control port. DC and AC benches hold it with the capacitor network, a bench CMFB and an L-C DC path and probe differentially. Every bench checks its operating point and fails otherwise.
+     - Not built yet (polnyq:bench:loopgain, polnyq:bench:swing).
+   * - 8
+     - With a1 = 2/5 the first state peaks near 1.7 V differential at half scale, over the swing row, and at full scale equal to Vref the single-bit loop is unstable.
+     - major
+     - State scaling (a1 = 1/5, resonator input doubled, CFB = 5 C1) and full scale declared at 0.7 of Vref.
+     - Issue 3: the loop-model tests hold the scaled loop's bitstream equal to the unscaled one and the first state within 1.0 V at the declared full scale.
+   * - 9
+     - With a1 = 1/5 a 1 V output step needs 5 V of (u - y), so the settling step was undefined for the built loop.
+     - major
+     - The settling row takes a 1 V step of (u - y), and a second row the largest normal step (1.7 V).
+     - Not built yet (polnyq:bench:settling).
+   * - 10
+     - Faults and benches were estimated to take about 62 minutes on two cores against the 60-minute CI budget.
+     - major
+     - Every bench and fault is timed on the first extracted integrator and record lengths are set from that figure with 20% slack.
+     - Not built yet. The whole signoff run of ``caparray`` alone takes seconds (see the closing note of issue 2).
+   * - 11
+     - The array count was written as 72 where the capacitors make 168 units after state scaling.
+     - minor
+     - Every count comes from the plan record.
+     - ``tests/test_caparray.py`` holds the active MIM units found in the GDS equal to the plan record's sum (168).
+   * - R2.1
+     - Each capacitor samples the input against vcm and dumps against the reference, so charge balance puts the summing nodes at vcm + CM(ref) - CM(in). Nothing fixed the input and reference common modes, and 0.5 V apart they push the summing node far enough to cut off the input pair.
+     - major
+     - The spec states that inputs and references are both centred on vcm within 100 mV (``operating.cm_tolerance``). The settling bench must also run with the two common modes 100 mV off vcm in opposite directions, both ways round.
+     - Not built yet: the rule is in the spec and the case stands in the pending row polnyq:bench:settling.

@@ -1,0 +1,42 @@
+# polnyq
+
+polnyq sizes and lays out the switched-capacitor front end of a sigma-delta modulator on SKY130 3.3 V devices. A modulator spec (`specs/integrator.toml`) goes in, and a plan record, SPICE netlists and GDS of each cell come out. The first block is the first integrator of a double-sampling type II 2@DC+1@Nyq modulator at fs = 10 MHz and OSR 32, with its feedback and sampling capacitors state-scaled so that CFB = 5 C1.
+
+Its first cell is `caparray`, the MIM array of that integrator: C1, C2 and CFB of both sides (12, 12 and 60 units of 9.5 um x 9.5 um per side) in a common-centroid pattern inside a ring of dummy units tied to vss. Every capacitor's centroid lies on the array centre, and the drawing is a mirror image of itself with C1 and C2 exchanged, so C1 and C2 of a side see the same wiring. The plan record (`build/plan/integrator.json`) is the only input of both the netlist writer and the layout compiler, so a unit marked as a dummy in place reaches both views.
+
+## Set-up
+
+On a fresh machine with the tools below, from the repository's root:
+
+    make          # makes the venv, then builds the plan, every netlist and GDS into build/
+    make test     # the tests
+
+`make signoff` runs the sign-off. `.ci/run` does all three as CI does.
+
+## Tools
+
+The project needs `signoff`, ngspice, Magic, netgen and KLayout on PATH and the SKY130 kit under `$PDK_ROOT`. `signoff run signoff/integrator.toml` judges what `make` has built: DRC with KLayout's deck and Magic's full rules, LVS, extraction, benches over the corners of `signoff/integrator.limits.toml` and the planted faults. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is still listed in `signoff/pending`, which CI prints.
+
+The Python packages are numpy, scipy, sympy, jinja2, klayout (for `klayout.db`), matplotlib, numba and pytest, all installed from PyPI into `.venv`. numba compiles the behavioural loop simulator, which is the inner loop of every study over delta and OSR.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `polnyq plan SPEC` | writes the plan record |
+| `polnyq netlist PLAN` | writes each cell's subcircuit into build/netlist |
+| `polnyq layout PLAN` | writes each cell's GDS into build/gds |
+| `polnyq check-rings GDS CELL` | fails when an active MIM unit has an edge that faces neither a dummy nor another active unit |
+| `polnyq caps EXTRACTED` | port capacitances of the extracted `caparray` (ngspice AC) against the hand calculation |
+| `polnyq loop SPEC` | the loop model: SQNR against OSR and the NTF plots |
+
+## Layout
+
+| path | contents |
+|---|---|
+| polnyq/ | the package: spec, plan, netlist, layout, checks, loop, capacitance, cli |
+| specs/ | the modulator spec |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| netlists/ | committed generated SPICE of each cell, held equal to the rebuilt one |
+| tests/ | pytest; cases/ for own inputs, faults/ for planted-fault patches |
+| doc/ | design notes and the review table |
