@@ -115,6 +115,8 @@ def load(path):
         else:
             values[name] = raw
     for section, table in data.items():
+        if not isinstance(table, dict):
+            raise SpecError(f"{path}: unknown key {section}")
         for name in table:
             if f"{section}.{name}" not in KEYS:
                 raise SpecError(f"{path}: unknown key {section}.{name}")
@@ -156,9 +158,12 @@ def load(path):
     dummies = []
     for entry in values["in_place_dummies"]:
         if (not isinstance(entry, list) or len(entry) != 2 or entry[0] not in
-                [f"{c}{s}" for c in CAPACITORS for s in "pn"] or not isinstance(entry[1], int)):
+                [f"{c}{s}" for c in CAPACITORS for s in "pn"] or not isinstance(entry[1], int)
+                or isinstance(entry[1], bool)):
             raise SpecError(f"{path}: capacitors.in_place_dummies entries are [name, index] "
                             f"with name such as 'c1p', not {entry!r}")
+        if (entry[0], entry[1]) in dummies:
+            raise SpecError(f"{path}: capacitors.in_place_dummies names {entry!r} twice")
         dummies.append((entry[0], entry[1]))
 
     return Spec(path=str(path), loop=values["loop"], coefficients=tuple(values["coefficients"]),

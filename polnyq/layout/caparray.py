@@ -116,8 +116,8 @@ def draw_ring_dummy(canvas, g, row, col, x, y):
             via3_x = edge + sign * 500
             via2_x = edge + sign * 1500
             canvas.box(rules.MET4, via3_x + sign * 400, y + 200, x + w / 2, y + l - 200)
-            canvas.via_row(rules.VIA3, rules.VIA3_1, 800, int((l - 1000) // 800), via3_x, y + 600, False)
-            canvas.via_row(rules.VIA2, rules.VIA2_1, 800, int((l - 1000) // 800), via2_x, y + 600, False)
+            canvas.via_row(rules.VIA3, rules.VIA3_1, 800, max(1, int((l - 1000) // 800)), via3_x, y + 600, False)
+            canvas.via_row(rules.VIA2, rules.VIA2_1, 800, max(1, int((l - 1000) // 800)), via2_x, y + 600, False)
         else:
             sign = -1 if direction == "down" else 1
             edge = y - e if sign < 0 else y + l + e
@@ -127,8 +127,8 @@ def draw_ring_dummy(canvas, g, row, col, x, y):
             via3_y = edge + sign * 500
             via2_y = edge + sign * 1500
             canvas.box(rules.MET4, x + 200, via3_y + sign * 400, x + w - 200, y + l / 2)
-            canvas.via_row(rules.VIA3, rules.VIA3_1, 800, int((w - 1000) // 800), x + 600, via3_y)
-            canvas.via_row(rules.VIA2, rules.VIA2_1, 800, int((w - 1000) // 800), x + 600, via2_y)
+            canvas.via_row(rules.VIA3, rules.VIA3_1, 800, max(1, int((w - 1000) // 800)), x + 600, via3_y)
+            canvas.via_row(rules.VIA2, rules.VIA2_1, 800, max(1, int((w - 1000) // 800)), x + 600, via2_y)
 
 
 def spines(g, names):

@@ -1,0 +1,181 @@
+"""Spec loader on the real spec and on edited copies of it."""
+
+import re
+from pathlib import Path
+
+import pytest
+
+from polnyq import plan
+from polnyq.layout import rules
+from polnyq.spec import KEYS, SpecError, load
+
+SPEC = Path(__file__).resolve().parents[1] / "specs" / "integrator.toml"
+ENTRY = re.compile(r"\s*(\w+)\s*=")
+HEADER = re.compile(r"\s*\[(\w+)\]")
+
+
+def write_spec(directory, changes):
+    """Write the real spec into directory with lines replaced.
+
+    changes maps "section.key" (or a bare key for the top level) to its new TOML value, or to None
+    to drop the line. A key that is not in the file is added at the end of its table.
+    """
+    pending = dict(changes)
+    lines = []
+
+    def add_new(section):
+        for key in [key for key in pending if key.rpartition(".")[0] == section]:
+            value = pending.pop(key)
+            if value is not None:
+                lines.append(f"{key.rpartition('.')[2]} = {value}")
+
+    section = ""    # top level
+    for line in SPEC.read_text().splitlines():
+        header = HEADER.match(line)
+        entry = ENTRY.match(line)
+        if header:
+            add_new(section)
+            section = header.group(1)
+        elif entry and f"{section}.{entry.group(1)}".lstrip(".") in pending:
+            value = pending.pop(f"{section}.{entry.group(1)}".lstrip("."))
+            if value is not None:
+                lines.append(f"{entry.group(1)} = {value}")
+            continue
+        lines.append(line)
+    add_new(section)
+
+    # tables that the spec does not have
+    for section in sorted({key.rpartition(".")[0] for key in pending}):
+        lines.append(f"[{section}]")
+        add_new(section)
+
+    path = directory / "integrator.toml"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def rejected(path, key=None, loader=load):
+    with pytest.raises(SpecError) as caught:
+        loader(path)
+    message = str(caught.value)
+    assert str(path) in message
+    if key is not None:
+        assert re.search(rf"(?<![\w.]){re.escape(key)}(?![\w.])", message), message
+    return message
+
+
+def nm(value):
+    return f'"{value} nm"'
+
+
+# real spec
+
+def test_real_spec_loads():
+    spec = load(SPEC)
+    assert spec.path == str(SPEC)
+    assert spec.units == {"c1": 12, "c2": 12, "cfb": 60}
+    assert spec.unit_w_um == spec.unit_l_um == 9.5
+    assert spec.in_place_dummies == ()
+    assert spec.band_edge == pytest.approx(spec.fs / (2 * spec.osr))
+
+
+def test_unchanged_copy_loads(tmp_path):
+    assert load(write_spec(tmp_path, {})).units == load(SPEC).units
+
+
+# one bad value each
+
+BAD = [
+    pytest.param({"capacitors.unit_w": '"9.5 V"'}, "capacitors.unit_w", id="unit_w-volts"),
+    pytest.param({"modulator.fs": '"10 MV"'}, "modulator.fs", id="fs-volts"),
+    pytest.param({"operating.temp_min": '"-40 mC"'}, "operating.temp_min", id="temp-with-prefix"),
+    pytest.param({"capacitors.unit_w": '"9.5"'}, "capacitors.unit_w", id="unit_w-no-unit"),
+    pytest.param({"capacitors.unit_l": "9.5"}, "capacitors.unit_l", id="unit_l-bare-number"),
+    pytest.param({"modulator.vref": '"1"'}, "modulator.vref", id="vref-no-unit"),
+    pytest.param({"capacitors.c1_units": "12.5"}, "capacitors.c1_units", id="c1-fraction"),
+    pytest.param({"capacitors.c2_units": '"12"'}, "capacitors.c2_units", id="c2-string"),
+    pytest.param({"capacitors.cfb_units": "true"}, "capacitors.cfb_units", id="cfb-boolean"),
+    pytest.param({"capacitors.cfb_units": "59"}, "capacitors.cfb_units", id="cfb-odd"),
+    pytest.param({"capacitors.c1_units": "11", "capacitors.c2_units": "11"}, "capacitors.c1_units",
+                 id="c1-c2-odd"),
+    pytest.param({"capacitors.c1_units": "0", "capacitors.c2_units": "0"}, "capacitors.c1_units",
+                 id="c1-c2-zero"),
+    pytest.param({"capacitors.c1_units": "14"}, "capacitors.c1_units", id="c1-not-c2"),
+    pytest.param({"capacitors.unit_w": nm(rules.CAPM_1 - 1)}, "capacitors.unit_w", id="unit_w-below-capm.1"),
+    pytest.param({"capacitors.unit_l": nm(rules.CAPM_1 - 1)}, "capacitors.unit_l", id="unit_l-below-capm.1"),
+    pytest.param({"capacitors.unit_w": nm(rules.CAPM_6 + 1)}, "capacitors.unit_w", id="unit_w-above-capm.6"),
+    pytest.param({"capacitors.unit_l": nm(rules.CAPM_6 + 1)}, "capacitors.unit_l", id="unit_l-above-capm.6"),
+    pytest.param({"capacitors.unit_h": '"9.5 um"'}, "capacitors.unit_h", id="unknown-key"),
+    pytest.param({"layout.pitch": '"12 um"'}, "layout.pitch", id="unknown-table"),
+    pytest.param({"version": "1"}, "version", id="unknown-top-level-number"),
+    pytest.param({"title": '"integrator"'}, "title", id="unknown-top-level-string"),
+    pytest.param({"capacitors.in_place_dummies": '[["c3p", 0]]'}, "capacitors.in_place_dummies",
+                 id="dummy-unknown-capacitor"),
+    pytest.param({"capacitors.in_place_dummies": '["c1p", 0]'}, "capacitors.in_place_dummies",
+                 id="dummy-flat-list"),
+    pytest.param({"capacitors.in_place_dummies": '[["c1p"]]'}, "capacitors.in_place_dummies",
+                 id="dummy-no-index"),
+    pytest.param({"capacitors.in_place_dummies": '[["c1p", 0, 1]]'}, "capacitors.in_place_dummies",
+                 id="dummy-extra-field"),
+    pytest.param({"capacitors.in_place_dummies": '[["c1p", "0"]]'}, "capacitors.in_place_dummies",
+                 id="dummy-string-index"),
+    pytest.param({"capacitors.in_place_dummies": '[["c1p", 1.0]]'}, "capacitors.in_place_dummies",
+                 id="dummy-float-index"),
+    pytest.param({"capacitors.in_place_dummies": '[["c1p", true]]'}, "capacitors.in_place_dummies",
+                 id="dummy-boolean-index"),
+    pytest.param({"capacitors.in_place_dummies": '[["c1p", 0], ["c1p", 0]]'}, "capacitors.in_place_dummies",
+                 id="dummy-twice"),
+    pytest.param({"capacitors.in_place_dummies": '"c1p"'}, "capacitors.in_place_dummies",
+                 id="dummy-not-a-list"),
+]
+
+
+@pytest.mark.parametrize("changes, key", BAD)
+def test_bad_value_names_file_and_key(tmp_path, changes, key):
+    rejected(write_spec(tmp_path, changes), key)
+
+
+@pytest.mark.parametrize("key", list(KEYS))
+def test_missing_key(tmp_path, key):
+    message = rejected(write_spec(tmp_path, {key: None}), key)
+    assert "missing" in message
+
+
+# sizes at the kit's limits
+
+@pytest.mark.parametrize("key", ["unit_w", "unit_l"])
+@pytest.mark.parametrize("size", [rules.CAPM_1, rules.CAPM_6])
+def test_unit_size_at_the_capm_limit_loads(tmp_path, key, size):
+    spec = load(write_spec(tmp_path, {f"capacitors.{key}": nm(size)}))
+    assert getattr(spec, f"{key}_um") == size / 1000
+
+
+# file level
+
+def test_missing_file(tmp_path):
+    message = rejected(tmp_path / "absent.toml")
+    assert "no such spec file" in message
+
+
+def test_garbled_toml_names_the_line(tmp_path):
+    path = write_spec(tmp_path, {"modulator.fs": '"10 MHz'})
+    line = next(number for number, text in enumerate(path.read_text().splitlines(), 1)
+                if text.startswith("fs ="))
+    message = rejected(path)
+    assert "not valid TOML" in message and f"line {line}" in message
+
+
+# in-place dummies
+
+def test_in_place_dummies_load(tmp_path):
+    path = write_spec(tmp_path, {"capacitors.in_place_dummies": '[["c1p", 0], ["cfbn", 59]]'})
+    assert load(path).in_place_dummies == (("c1p", 0), ("cfbn", 59))
+
+
+@pytest.mark.parametrize("index", [-1, None], ids=["negative", "past-end"])
+def test_in_place_dummy_outside_its_capacitor(tmp_path, index):
+    # the index range is checked by the plan, not by the loader
+    if index is None:
+        index = load(SPEC).units["c1"]
+    path = write_spec(tmp_path, {"capacitors.in_place_dummies": f'[["c1p", {index}]]'})
+    rejected(path, "capacitors.in_place_dummies", loader=plan.build)
