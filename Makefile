@@ -11,14 +11,17 @@ PLAN = build/plan/integrator.json
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 GDS = $(CELLS:%=build/gds/%.gds)
 
-all: netlists gds build/gds/integrator.gds
+all: venv netlists gds build/gds/integrator.gds
 
-$(VENV)/bin/python:
-	$(BASE_PYTHON) -m venv $(VENV)
+# the build rules never name the venv, so that fault copies of the project never reinstall it
+venv: $(VENV)/.installed
+$(VENV)/.installed: pyproject.toml
+	test -x $(VENV)/bin/python || $(BASE_PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
 
 plan: $(PLAN)
-$(PLAN): $(SPEC) $(SOURCES) | $(PYTHON)
+$(PLAN): $(SPEC) $(SOURCES)
 	$(PYTHON) -m polnyq plan $(SPEC) -o $@
 
 netlists: $(NETLISTS)
@@ -32,10 +35,13 @@ $(GDS) &: $(PLAN)
 build/gds/integrator.gds: $(GDS)
 	$(PYTHON) -m polnyq merge $@ $(GDS)
 
+loop: venv
+	$(PYTHON) -m polnyq loop $(SPEC)
+
 check-rings: build/gds/caparray.gds
 	$(PYTHON) -m polnyq check-rings build/gds/caparray.gds caparray
 
-test: all | $(PYTHON)
+test: all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
@@ -44,4 +50,4 @@ signoff: all
 clean:
 	rm -rf build
 
-.PHONY: all plan netlists gds check-rings test signoff clean
+.PHONY: all venv plan netlists gds loop check-rings test signoff clean
