@@ -41,6 +41,9 @@ loop: venv
 check-rings: build/gds/caparray.gds
 	$(PYTHON) -m polnyq check-rings build/gds/caparray.gds caparray
 
+tables: venv
+	$(PYTHON) -m polnyq tables -o tables
+
 test: all
 	$(PYTHON) -m pytest -q tests
 
@@ -50,4 +53,4 @@ signoff: all
 clean:
 	rm -rf build
 
-.PHONY: all venv plan netlists gds loop check-rings test signoff clean
+.PHONY: all venv plan netlists gds loop check-rings tables test signoff clean

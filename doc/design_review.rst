@@ -21,12 +21,12 @@ The plan was reviewed once before any design work, from the requirements and the
      - Flicker of the 3.3 V input devices is large: a 57/0.5 um nfet at 65 uA alone gives about 19 uV in band, so the pair breaks the 25 uV row.
      - blocker
      - The noise budget carries a flicker term from 20 Hz. Device type and gate area come from .noise tables with flicker held to 20% of the noise power. The OTA is chopped if beta falls under 0.7.
-     - Not built yet (issue 4, polnyq:sizing:ota, polnyq:bench:noise).
+     - In part. ``polnyq flicker`` sizes the pair from the device tables and picks the pfet (156 um2 and 319 fF a device against 259 um2 and 666 fF for the nfet), and ``tests/test_flicker.py`` holds a table figure to ngspice .noise within 10%. The OTA .noise and the noise bench are not built yet (polnyq:sizing:ota, polnyq:bench:noise).
    * - 3
      - .noise through a fully-on 3.3 V switch reads kT/C 23 to 32% low in power, so transient noise sized from it would pass a design that fails.
      - major
      - The injected noise is sized from .noise with each on-switch replaced by its on-resistance.
-     - Not built yet (issue 4, polnyq:sizing:ktc).
+     - ``tests/test_sizing.py``: an RC sampler reads kT/C within 2%, the transmission gate with each switch replaced by its on-resistance within 5%, and the raw gate is recorded 22% low in power (``polnyq size specs/integrator.toml --noise``).
    * - 4
      - The transient noise figure scatters by about 8% rms from run to run, so a design near the row fails some CI runs.
      - major

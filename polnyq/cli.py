@@ -50,6 +50,21 @@ def command_loop(args):
     return command.run(args)
 
 
+def command_tables(args):
+    from polnyq import devices
+    return devices.report(args.output, args.jobs)
+
+
+def command_size(args):
+    from polnyq.sizing import command
+    return command.run(args)
+
+
+def command_flicker(args):
+    from polnyq import flicker
+    return flicker.main([args.spec, "--tables", args.tables])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="polnyq", description="SC modulator front-end sizing and array compiler")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -88,6 +103,21 @@ def main(argv=None):
     sub.add_argument("netlist")
     sub.add_argument("--plan", default="build/plan/integrator.json")
     sub.set_defaults(run=command_caps)
+
+    sub = commands.add_parser("tables", help="sweep the 3.3 V devices in ngspice and write their gm/Id tables")
+    sub.add_argument("-o", "--output", default="tables")
+    sub.add_argument("-j", "--jobs", type=int, default=4, help="ngspice runs at once (at most 4)")
+    sub.set_defaults(run=command_tables)
+
+    sub = commands.add_parser("size", help="size Cs and CFB from kT/C, each value with its equation")
+    sub.add_argument("spec")
+    sub.add_argument("--noise", action="store_true", help="also compare kT/C with ngspice .noise")
+    sub.set_defaults(run=command_size)
+
+    sub = commands.add_parser("flicker", help="input pair area and device type from the flicker budget")
+    sub.add_argument("spec")
+    sub.add_argument("--tables", default="tables")
+    sub.set_defaults(run=command_flicker)
 
     args = parser.parse_args(argv)
     try:

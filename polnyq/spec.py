@@ -35,9 +35,19 @@ KEYS = {
     "capacitors.c2_units": int,
     "capacitors.cfb_units": int,
     "capacitors.in_place_dummies": list,
+    "noise.inband": "V",
+    "noise.white": "V",
+    "noise.flicker_share": float,
+    "ota.cl": "F",
+    "ota.cp": "F",
+    "ota.gamma_nf": float,
 }
 
 CAPACITORS = ("c1", "c2", "cfb")
+
+# The kit documents no temperature range for its SPICE models. Its own characterised corners, the
+# Liberty views of its cell libraries, run from -40 C (ff_n40C, ss_n40C) to 100 C (ss_100C, ff_100C).
+KIT_TEMPERATURE_C = (-40.0, 100.0)
 
 
 class SpecError(ValueError):
@@ -79,6 +89,12 @@ class Spec:
     unit_l_um: float
     units: dict
     in_place_dummies: tuple
+    noise_inband: float
+    noise_white: float
+    flicker_share: float
+    cl: float
+    cp: float
+    gamma_nf: float
 
     @property
     def band_edge(self):
@@ -132,8 +148,29 @@ def load(path):
         raise SpecError(f"{path}: operating.vdd_min is above operating.vdd_max")
     if values["temp_min"] > values["temp_max"]:
         raise SpecError(f"{path}: operating.temp_min is above operating.temp_max")
+    low, high = KIT_TEMPERATURE_C
+    for key in ("temp_min", "temp_max"):
+        if not low <= values[key] <= high:
+            raise SpecError(f"{path}: operating.{key} = {values[key]:g} C is outside the kit's "
+                            f"characterised range of {low:g} C to {high:g} C")
     if not all(isinstance(c, (int, float)) and not isinstance(c, bool) for c in values["coefficients"]):
         raise SpecError(f"{path}: modulator.coefficients must be numbers")
+
+    # noise budget
+    for key in ("inband", "white"):
+        if not values[key] > 0:
+            raise SpecError(f"{path}: noise.{key} must be a positive noise target, not {values[key] * 1e6:g} uV")
+    share = values["flicker_share"]
+    if not 0 <= share < 1:
+        raise SpecError(f"{path}: noise.flicker_share is a fraction of the in-band noise power "
+                        f"from 0 up to but not including 1, not {share:g}")
+    if values["white"] > values["inband"] * math.sqrt(1 - share):
+        raise SpecError(f"{path}: noise.white = {values['white'] * 1e6:g} uV leaves less than "
+                        f"noise.flicker_share = {share:g} of the power of noise.inband = "
+                        f"{values['inband'] * 1e6:g} uV for flicker noise")
+    for key, scale, unit in (("cl", 1e12, " pF"), ("cp", 1e12, " pF"), ("gamma_nf", 1, "")):
+        if not values[key] >= 0 or not math.isfinite(values[key]):
+            raise SpecError(f"{path}: ota.{key} must not be negative, not {values[key] * scale:g}{unit}")
 
     units = {}
     for name in CAPACITORS:
@@ -172,4 +209,7 @@ def load(path):
                 full_scale=values["full_scale"], vdd_min=values["vdd_min"], vdd_max=values["vdd_max"],
                 temp_min=values["temp_min"], temp_max=values["temp_max"], vcm=values["vcm"],
                 cm_tolerance=values["cm_tolerance"],
-                unit_w_um=width_um, unit_l_um=length_um, units=units, in_place_dummies=tuple(dummies))
+                unit_w_um=width_um, unit_l_um=length_um, units=units, in_place_dummies=tuple(dummies),
+                noise_inband=values["inband"], noise_white=values["white"],
+                flicker_share=values["flicker_share"], cl=values["cl"], cp=values["cp"],
+                gamma_nf=values["gamma_nf"])

@@ -7,7 +7,7 @@ import pytest
 
 from polnyq import plan
 from polnyq.layout import rules
-from polnyq.spec import KEYS, SpecError, load
+from polnyq.spec import KEYS, KIT_TEMPERATURE_C, SpecError, load
 
 SPEC = Path(__file__).resolve().parents[1] / "specs" / "integrator.toml"
 ENTRY = re.compile(r"\s*(\w+)\s*=")
@@ -77,6 +77,9 @@ def test_real_spec_loads():
     assert spec.unit_w_um == spec.unit_l_um == 9.5
     assert spec.in_place_dummies == ()
     assert spec.band_edge == pytest.approx(spec.fs / (2 * spec.osr))
+    assert (spec.noise_inband, spec.noise_white) == pytest.approx((25e-6, 17e-6))
+    assert spec.flicker_share == 0.2
+    assert (spec.cl, spec.cp, spec.gamma_nf) == pytest.approx((1.5e-12, 1.2e-12, 2.0))
 
 
 def test_unchanged_copy_loads(tmp_path):
@@ -127,6 +130,20 @@ BAD = [
                  id="dummy-twice"),
     pytest.param({"capacitors.in_place_dummies": '"c1p"'}, "capacitors.in_place_dummies",
                  id="dummy-not-a-list"),
+    pytest.param({"modulator.osr": "0"}, "modulator.osr", id="osr-zero"),
+    pytest.param({"modulator.osr": "-32"}, "modulator.osr", id="osr-negative"),
+    pytest.param({"noise.white": '"-17 uV"'}, "noise.white", id="white-negative"),
+    pytest.param({"noise.inband": '"-25 uV"'}, "noise.inband", id="inband-negative"),
+    pytest.param({"noise.white": '"0 uV"'}, "noise.white", id="white-zero"),
+    pytest.param({"noise.white": '"17 uA"'}, "noise.white", id="white-amperes"),
+    pytest.param({"noise.white": "17e-6"}, "noise.white", id="white-bare-number"),
+    pytest.param({"noise.flicker_share": "1.0"}, "noise.flicker_share", id="flicker-share-one"),
+    pytest.param({"noise.flicker_share": "-0.01"}, "noise.flicker_share", id="flicker-share-negative"),
+    pytest.param({"noise.flicker_share": '"20%"'}, "noise.flicker_share", id="flicker-share-string"),
+    pytest.param({"ota.cl": '"-1.5 pF"'}, "ota.cl", id="cl-negative"),
+    pytest.param({"ota.cp": '"1.2 pV"'}, "ota.cp", id="cp-volts"),
+    pytest.param({"ota.gamma_nf": "-0.5"}, "ota.gamma_nf", id="gamma-nf-negative"),
+    pytest.param({"ota.gamma_nf": "true"}, "ota.gamma_nf", id="gamma-nf-boolean"),
 ]
 
 
@@ -179,3 +196,44 @@ def test_in_place_dummy_outside_its_capacitor(tmp_path, index):
         index = load(SPEC).units["c1"]
     path = write_spec(tmp_path, {"capacitors.in_place_dummies": f'[["c1p", {index}]]'})
     rejected(path, "capacitors.in_place_dummies", loader=plan.build)
+
+
+# noise budget
+
+@pytest.mark.parametrize("white, accepted", [("22.36 uV", True), ("22.37 uV", False)])
+def test_white_part_leaves_the_flicker_share(tmp_path, white, accepted):
+    # 20% of (25 uV)^2 for flicker leaves sqrt(0.8) x 25 uV = 22.3607 uV for the white part
+    path = write_spec(tmp_path, {"noise.white": f'"{white}"'})
+    if accepted:
+        assert load(path).noise_white == pytest.approx(float(white.split()[0]) * 1e-6)
+    else:
+        assert "noise.flicker_share" in rejected(path, "noise.white")
+
+
+def test_no_flicker_share_loads(tmp_path):
+    assert load(write_spec(tmp_path, {"noise.flicker_share": "0"})).flicker_share == 0
+
+
+@pytest.mark.parametrize("key", ["ota.cl", "ota.cp"])
+def test_zero_capacitance_loads(tmp_path, key):
+    load(write_spec(tmp_path, {key: '"0 pF"'}))
+
+
+# temperatures against the kit's characterised range
+
+@pytest.mark.parametrize("key, value", [("operating.temp_min", KIT_TEMPERATURE_C[0] - 1),
+                                        ("operating.temp_max", KIT_TEMPERATURE_C[1] + 1),
+                                        ("operating.temp_max", 125)],
+                         ids=["below", "above", "automotive"])
+def test_temperature_outside_the_kit(tmp_path, key, value):
+    changes = {key: f'"{value:g} C"'}
+    if key == "operating.temp_min":
+        changes["operating.temp_max"] = '"85 C"'
+    message = rejected(write_spec(tmp_path, changes), key)
+    assert "kit's characterised range" in message
+
+
+def test_temperatures_at_the_kit_limits_load(tmp_path):
+    low, high = KIT_TEMPERATURE_C
+    spec = load(write_spec(tmp_path, {"operating.temp_min": f'"{low:g} C"', "operating.temp_max": f'"{high:g} C"'}))
+    assert (spec.temp_min, spec.temp_max) == (low, high)

@@ -1,0 +1,1 @@
+"""Sizing of the integrator, every value traced to the equation that made it."""

@@ -28,15 +28,20 @@ The Python packages are numpy, scipy, sympy, jinja2, klayout (for `klayout.db`),
 | `polnyq layout PLAN` | writes each cell's GDS into build/gds |
 | `polnyq check-rings GDS CELL` | fails when an active MIM unit has an edge that faces neither a dummy nor another active unit |
 | `polnyq caps EXTRACTED` | port capacitances of the extracted `caparray` (ngspice AC) against the hand calculation |
-| `polnyq loop SPEC` | the loop model: SQNR against OSR and the NTF plots |
+| `polnyq loop SPEC` | the loop model: NTF and STF, SQNR against OSR, states and the largest stable input, with its checks; `--csv` prints the table, `--bench` the simulator's speed |
+| `polnyq size SPEC` | Cs and CFB from kT/C, each value with its equation; `--noise` compares kT/C with ngspice .noise |
+| `polnyq tables` | sweeps the 3.3 V devices at the seven corners into tables/ (`make tables`) |
+| `polnyq flicker SPEC` | input pair area and device type from the flicker budget |
 
 ## Layout
 
 | path | contents |
 |---|---|
-| polnyq/ | the package: spec, plan, netlist, layout, checks, loop, capacitance, cli |
+| polnyq/ | the package: spec, plan, netlist, layout, checks, loop, sizing, devices, flicker, capacitance, cli |
+| tables/ | generated gm/Id and noise tables of the 3.3 V devices |
 | specs/ | the modulator spec |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | netlists/ | committed generated SPICE of each cell, held equal to the rebuilt one |
 | tests/ | pytest; cases/ for own inputs, faults/ for planted-fault patches |
-| doc/ | design notes and the review table |
+| doc/ | design notes (loop, sizing) and the review table |
+| studies/ | short decks that check a case of the plan, with their results |
