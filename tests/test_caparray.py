@@ -189,3 +189,25 @@ def test_in_place_dummy_keeps_every_position(cell, cell_with_dummy):
     assert (bottoms.index(changed[0][1]), lefts.index(changed[0][0])) == (row, col)
     names = [name for name, _, _, _ in cell.instances()]
     assert [name for name, _, _, _ in cell_with_dummy.instances()] == names
+
+
+# units against the routing channel
+
+def with_unit(directory, size):
+    text = SPEC.read_text()
+    text = re.sub(r'(?m)^unit_w\s*=.*$', f'unit_w = "{size} um"', text)
+    text = re.sub(r'(?m)^unit_l\s*=.*$', f'unit_l = "{size} um"', text)
+    path = directory / "integrator.toml"
+    path.write_text(text)
+    return path
+
+
+def test_unit_shorter_than_the_channel_is_refused(tmp_path):
+    with pytest.raises(ValueError, match="unit length of 5.1 um is less than the 5.14 um"):
+        build(tmp_path, with_unit(tmp_path, 5.1))
+
+
+def test_unit_just_past_the_channel_builds_a_closed_ring(tmp_path):
+    built = build(tmp_path, with_unit(tmp_path, 5.2))
+    assert built.report.passed
+    assert built.report.active == 168

@@ -47,6 +47,13 @@ class Geometry:
         self.pitch_x = self.width + 2 * rules.CAPM_3 + GAP_X
         self.centre_x = (self.cols - 1) * self.pitch_x / 2 + self.width / 2
 
+        # a unit shorter than the gap to its neighbour no longer faces it, so the ring stops shielding
+        for side, size, gap in (("length", self.length, self.pitch_y - self.length),
+                                ("width", self.width, self.pitch_x - self.width)):
+            if size < gap:
+                raise ValueError(f"a unit {side} of {size / 1000:g} um is less than the {gap / 1000:g} um "
+                                 f"between units, so units would not face their neighbours")
+
     def groups(self, row):
         """Nets of a row by track: C1 and C2 share the first (one per half), CFB has the second."""
         if self.side[row] == "ring":
