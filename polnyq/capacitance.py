@@ -1,16 +1,13 @@
 """Port capacitances of an extracted capacitor array, measured by ngspice AC."""
 
-import math
-import os
 import re
-import shutil
-import subprocess
 import tempfile
 from pathlib import Path
 
+from polnyq import ngspice
+
 FREQUENCY = 1e6
 TIMEOUT_S = 300
-MODEL_LIB = "sky130A/libs.tech/combined/sky130.lib.spice"
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 
 
@@ -98,11 +95,7 @@ def measure(netlist, cell, pairs, corner="tt", strip_wiring=False):
         for port in (top, bottom):
             if port not in ports:
                 raise MeasureError(f"{netlist}: {cell} has no port {port}")
-    if not shutil.which("ngspice"):
-        raise MeasureError("ngspice is not on PATH")
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root or not (Path(pdk_root) / MODEL_LIB).exists():
-        raise MeasureError(f"no model library {MODEL_LIB} under PDK_ROOT={pdk_root!r}")
+    model_lib = ngspice.model_library(MeasureError)
 
     with tempfile.TemporaryDirectory(prefix="polnyq_caps_") as folder:
         source = Path(netlist)
@@ -111,12 +104,8 @@ def measure(netlist, cell, pairs, corner="tt", strip_wiring=False):
             source = Path(folder) / "stripped.spice"
             source.write_text("\n".join(kept) + "\n")
         path = Path(folder) / "caps.cir"
-        path.write_text(deck(source, cell, ports, pairs, Path(pdk_root) / MODEL_LIB, corner))
-        try:
-            run = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
-                                 timeout=TIMEOUT_S, cwd=folder, env={**os.environ, "OMP_NUM_THREADS": "1"})
-        except subprocess.TimeoutExpired:
-            raise MeasureError(f"ngspice did not finish in {TIMEOUT_S} s") from None
+        path.write_text(deck(source, cell, ports, pairs, model_lib, corner))
+        run = ngspice.run(path, folder, TIMEOUT_S, MeasureError)
     if run.returncode != 0:
         tail = "\n".join((run.stdout + run.stderr).splitlines()[-5:])
         raise MeasureError(f"ngspice failed (exit {run.returncode}):\n{tail}")

@@ -1,23 +1,21 @@
 """gm/Id tables of the kit's 3.3 V transistors, swept in ngspice at the sign-off corners."""
 
 import math
-import os
 import re
-import shutil
-import subprocess
 import tempfile
 import time
-import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from polnyq import ngspice as ngspice_run
+from polnyq.spec import read_toml
+
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "integrator.limits.toml"
 TABLES = ROOT / "tables"
-MODEL_LIB = "sky130A/libs.tech/combined/sky130.lib.spice"
 
 DEVICES = {
     "nfet_g5v0d10v5": ("sky130_fd_pr__nfet_g5v0d10v5", 1),
@@ -78,12 +76,7 @@ def device_name(name):
 
 def corners(path=LIMITS):
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise DeviceError(f"{path}: no such limits file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DeviceError(f"{path}: not valid TOML ({error})") from None
+    data = read_toml(path, DeviceError, "limits file")
     found = {}
     for number, entry in enumerate(data.get("corner", []), 1):
         try:
@@ -105,10 +98,7 @@ def corner_named(name, path=LIMITS):
 
 
 def model_library():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root or not (Path(pdk_root) / MODEL_LIB).exists():
-        raise DeviceError(f"no model library {MODEL_LIB} under PDK_ROOT={pdk_root!r}")
-    return Path(pdk_root) / MODEL_LIB
+    return ngspice_run.model_library(DeviceError)
 
 
 def gate_voltages():
@@ -123,16 +113,10 @@ def four_kt(corner):
 
 def ngspice(deck, folder, outputs=()):
     """Run one deck in batch mode in folder; fails on an error line or a missing output file."""
-    if not shutil.which("ngspice"):
-        raise DeviceError("ngspice is not on PATH")
     folder = Path(folder)
     path = folder / "deck.cir"
     path.write_text(deck)
-    try:
-        run = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder,
-                             timeout=TIMEOUT_S, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    except subprocess.TimeoutExpired:
-        raise DeviceError(f"ngspice did not finish {path.name} in {TIMEOUT_S} s") from None
+    run = ngspice_run.run(path, folder, TIMEOUT_S, DeviceError)
     output = run.stdout + run.stderr
     errors = [line.strip() for line in output.splitlines() if re.search(r"\berror\b", line, re.I)]
     if run.returncode != 0 or errors:

@@ -101,14 +101,19 @@ class Spec:
         return self.fs / (2 * self.osr)
 
 
-def load(path):
+def read_toml(path, error=SpecError, what="spec file"):
     path = Path(path)
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except FileNotFoundError:
-        raise SpecError(f"{path}: no such spec file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SpecError(f"{path}: not valid TOML ({error})") from None
+        raise error(f"{path}: no such {what}") from None
+    except tomllib.TOMLDecodeError as problem:
+        raise error(f"{path}: not valid TOML ({problem})") from None
+
+
+def load(path):
+    path = Path(path)
+    data = read_toml(path)
 
     values = {}
     for key, kind in KEYS.items():

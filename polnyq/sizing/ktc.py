@@ -2,19 +2,16 @@
 
 import concurrent.futures
 import math
-import os
 import re
-import shutil
-import subprocess
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from polnyq import ngspice
 from polnyq.sizing.capacitors import BOLTZMANN, kelvin
 
-MODEL_LIB = "sky130A/libs.tech/combined/sky130.lib.spice"
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 NUMBER = r"[-+]?(?:\d+(?:\.\d*)?|\.\d+)(?:[eE][-+]?\d+)?"
@@ -163,10 +160,7 @@ def deck(title, elements, temperature_c, band=None, model_lib=None, probes=()):
 # running and reading
 
 def model_library():
-    root = os.environ.get("PDK_ROOT")
-    if not root or not (Path(root) / MODEL_LIB).exists():
-        raise NoiseError(f"no model library {MODEL_LIB} under PDK_ROOT={root!r}")
-    return Path(root) / MODEL_LIB
+    return ngspice.model_library(NoiseError)
 
 
 def tail(text, count=8):
@@ -175,15 +169,9 @@ def tail(text, count=8):
 
 def run_deck(text, spectrum=True, timeout=TIMEOUT_S):
     """ngspice in batch mode on one thread in a folder of its own; output text and spectrum text."""
-    if not shutil.which("ngspice"):
-        raise NoiseError("ngspice is not on PATH")
     with tempfile.TemporaryDirectory(prefix="polnyq_ktc_") as folder:
         (Path(folder) / "deck.cir").write_text(text)
-        try:
-            run = subprocess.run(["ngspice", "-b", "deck.cir"], capture_output=True, text=True, cwd=folder,
-                                 timeout=timeout, env={**os.environ, "OMP_NUM_THREADS": "1"})
-        except subprocess.TimeoutExpired:
-            raise NoiseError(f"ngspice did not finish in {timeout} s") from None
+        run = ngspice.run("deck.cir", folder, timeout, NoiseError)
         output = run.stdout + run.stderr
         if run.returncode != 0:
             raise NoiseError(f"ngspice failed (exit {run.returncode}):\n{tail(output)}")
