@@ -138,7 +138,7 @@ def draw_ring_dummy(canvas, g, row, col, x, y):
             canvas.via_row(rules.VIA2, rules.VIA2_1, 800, max(1, int((w - 1000) // 800)), x + 600, via2_y)
 
 
-def spines(g, names):
+def spines(names):
     """Left spine (left, right) of every net end; the right ones are mirror images of the twin's."""
     e = rules.CAPM_3
     edge = -e - EXTENSION - SPINE_CLEARANCE
@@ -176,7 +176,7 @@ def build(record, path):
     in_place = [tuple(position) for position in record["in_place_dummies"]]
     capacitors = record["capacitors"]
     w, l, e = g.width, g.length, rules.CAPM_3
-    left_spines = spines(g, list(capacitors))
+    left_spines = spines(list(capacitors))
 
     # tracks in each channel, each ending on the spine at its own side
     used = set()
@@ -216,31 +216,34 @@ def build(record, path):
     y_top = (g.rows - 1) * g.pitch_y + l + e + EXTENSION
     y_bottom = -e - EXTENSION
     pitch = TRACK + TRACK_SPACE
-    reach = {"top": g.bottom_track(1, 0)[0] - 1000, "bottom": g.top_track(g.rows - 2, g.tracks - 1)[1] + 1000}
+
+    def strap_bottom(end, index):
+        if end == "top":
+            return y_top + SPINE_CLEARANCE + 400 + index * pitch
+        return y_bottom - SPINE_CLEARANCE - 400 - TRACK - index * pitch
+
+    # each spine runs from the far track of the array to the far strap of its end
+    extent = {}
     for end in ("top", "bottom"):
-        straps = [(name, end) for side in ("p", "n") for name in (f"c1{side}", f"c2{side}")
+        straps = [name for side in ("p", "n") for name in (f"c1{side}", f"c2{side}")
                   if (name, end, "left") in used and (name, end, "right") in used]
-        for index, (name, _) in enumerate(straps):
-            if end == "top":
-                bottom = y_top + SPINE_CLEARANCE + 400 + index * pitch
-            else:
-                bottom = y_bottom - SPINE_CLEARANCE - 400 - TRACK - index * pitch
-            top = bottom + TRACK
+        for index, name in enumerate(straps):
+            bottom = strap_bottom(end, index)
             ends = [spine_x(g, left_spines, name, end, side) for side in ("left", "right")]
             canvas.box(rules.MET3, min(x for spine in ends for x in spine), bottom,
-                       max(x for spine in ends for x in spine), top)
+                       max(x for spine in ends for x in spine), bottom + TRACK)
             for spine in ends:
-                two_vias(canvas, sum(spine) / 2, bottom, top, rules.VIA3 if end == "top" else rules.VIA2)
+                two_vias(canvas, sum(spine) / 2, bottom, bottom + TRACK, rules.VIA3 if end == "top" else rules.VIA2)
         if end == "top":
-            limits = (reach["top"], y_top + SPINE_CLEARANCE + 400 + len(straps) * pitch + 600)
+            extent[end] = (g.bottom_track(1, 0)[0] - 1000, strap_bottom(end, len(straps)) + 600)
         else:
-            limits = (y_bottom - SPINE_CLEARANCE - 400 - len(straps) * pitch - 600, reach["bottom"])
-        reach[end] = limits
+            extent[end] = (strap_bottom(end, len(straps)) + TRACK - 600,
+                           g.top_track(g.rows - 2, g.tracks - 1)[1] + 1000)
 
     # spines, with a pin on each
     for name, end, side in sorted(used):
         a, b = spine_x(g, left_spines, name, end, side)
-        low, high = reach[end]
+        low, high = extent[end]
         metal = rules.MET4 if end == "top" else rules.MET2
         canvas.box(metal, a, low, b, high)
         if end == "top":
