@@ -22,8 +22,11 @@ def variant(tmp_path, old, new):
 
 
 def test_table_and_plots(tmp_path, capsys):
-    assert main(["loop", str(SPEC), "--plots", str(tmp_path)]) == 0
+    assert main(["loop", str(SPEC), "--plots", str(tmp_path), "--against", "pydsm"]) == 0
     out = capsys.readouterr().out
+    assert "pass  second_simulation: largest difference" in out
+    assert re.search(r"type II: 0 with the NTF, (\d+) with the ABCD matrix of the same diagram "
+                     r"\(of \1\)", out)
     assert "NTF = (1 + z^-1) (1 - z^-1)^2 / (1 - z^-1 + 2/5 z^-2)" in out
     assert "STF = 2/5 z^-2 / (1 - z^-1 + 2/5 z^-2)" in out
     assert "same bitstream" in out

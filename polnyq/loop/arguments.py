@@ -1,5 +1,7 @@
 """Arguments of polnyq loop, kept apart so that the other subcommands need not import numba."""
 
+AGAINST = ("pydsm",)
+
 
 def add_parser(commands):
     sub = commands.add_parser("loop", help="loop model: NTF, SQNR against OSR, states, bench")
@@ -13,4 +15,9 @@ def add_parser(commands):
     sub.add_argument("--plots", default="build/loop", help="folder for the PNG plots")
     sub.add_argument("--bench-samples", type=int, help="samples of each bench run (default 2^20)")
     sub.add_argument("--bench-members", type=int, help="deltas in the bench ensemble (default 64)")
+    sub.add_argument("--against", choices=AGAINST,
+                     help="second simulator: with a spec, SQNR at delta 0 from both; with --bench, "
+                          "both speeds side by side on one core")
+    sub.add_argument("--bench-runs", type=int,
+                     help="timed runs of each simulator with --against (default 5)")
     return sub

@@ -8,7 +8,7 @@ from fractions import Fraction
 from pathlib import Path
 
 from polnyq import spec as specs
-from polnyq.loop import diagram, limits, plots, study
+from polnyq.loop import diagram, limits, plots, study, toolbox
 from polnyq.loop.diagram import LoopError
 from polnyq.loop.simulate import mismatch
 
@@ -78,6 +78,8 @@ def run(args):
         return run_bench(args)
     if args.spec is None:
         raise LoopError("give a spec file, such as specs/integrator.toml, or --bench")
+    if args.bench_runs is not None:
+        raise LoopError("--bench-runs belongs to --bench --against")
     spec = specs.load(args.spec)
     loops = study.from_spec(spec)
     delta = mismatch(study.DELTA if args.delta is None else args.delta)
@@ -89,6 +91,8 @@ def run(args):
     rows = study.folding_table(loops, setup, table_osrs, delta)
 
     if args.csv:
+        if args.against:
+            raise LoopError("--csv prints the SQNR table alone; drop --against or --csv")
         sys.stdout.write(table_csv(rows))
         return 0
 
@@ -163,6 +167,11 @@ def run(args):
     verdicts += limits.full_scale(full_scale, amplitude)
     if differ is not None:
         verdicts.append(limits.Verdict("scaling", False, f"bitstreams differ from sample {differ}"))
+
+    if args.against:
+        second, agreements = toolbox.second_simulation(loops, setup)
+        out += ["", *second_lines(second, agreements)]
+        verdicts += limits.second_simulation(second)
     out += ["", "checks"] + ["  " + verdict.line() for verdict in verdicts]
 
     # plots
@@ -179,6 +188,20 @@ def run(args):
     return 0 if all(verdict.passed for verdict in verdicts) else 1
 
 
+def second_lines(rows, agreements):
+    lines = ["SQNR (dB) at delta 0, single bit, polnyq against pydsm's simulateDSM on the NTF "
+             "(the Toolbox takes STF = 1)",
+             f"{'loop':>13} {'osr':>5} {'polnyq':>8} {'pydsm':>8} {'difference':>11}"]
+    for row in rows:
+        lines.append(f"{row.label:>13} {row.osr:>5} {row.polnyq:>8.2f} {row.pydsm:>8.2f} "
+                     f"{row.difference:>+11.2f}")
+    lines.append("bitstreams against polnyq's, samples equal from the start (of the whole run)")
+    for item in agreements:
+        lines.append(f"  {item.label}: {item.ntf_form} with the NTF, {item.abcd_form} with the "
+                     f"ABCD matrix of the same diagram (of {item.samples})")
+    return lines
+
+
 def run_bench(args):
     if args.spec is not None:
         spec = specs.load(args.spec)
@@ -186,6 +209,10 @@ def run_bench(args):
     else:
         loop = diagram.named("type2_2dc1nyq", diagram.TABLE_I["type2_2dc1nyq"])
     samples = study.BENCH_SAMPLES if args.bench_samples is None else args.bench_samples
+    if args.against:
+        return run_against(loop, samples, args)
+    if args.bench_runs is not None:
+        raise LoopError("--bench-runs belongs to --bench --against")
     members = study.BENCH_MEMBERS if args.bench_members is None else args.bench_members
     single, ensemble = study.bench(loop, samples, members)
     print(f"bench {loop.name}, single bit, {samples} samples, one thread")
@@ -193,4 +220,21 @@ def run_bench(args):
     print(f"  ensemble of {members} deltas:   {ensemble / 1e6:8.2f} Msamples/s aggregate")
     if not math.isfinite(single) or not math.isfinite(ensemble):
         return 1
+    return 0
+
+
+def run_against(loop, samples, args):
+    if args.bench_members is not None:
+        raise LoopError("--bench-members has no meaning with --against, which runs one delta-free loop")
+    runs = toolbox.BENCH_RUNS if args.bench_runs is None else args.bench_runs
+    speed = toolbox.bench(loop, study.bench_input(samples), runs)
+    print(f"bench {loop.name}, single bit, delta 0, {speed.samples} samples, median of "
+          f"{speed.runs} runs, each simulator in turn on core {speed.core} of {speed.cores}")
+    print(f"  {'simulator':<30} {'Msamples/s':>10} {'polnyq faster by':>17}")
+    print(f"  {'polnyq':<30} {speed.polnyq / 1e6:>10.2f} {1:>17.1f}")
+    for name, rate in (("pydsm simulateDSM, NTF", speed.ntf_form),
+                       ("pydsm simulateDSM, ABCD", speed.abcd_form)):
+        print(f"  {name:<30} {rate / 1e6:>10.2f} {speed.polnyq / rate:>17.1f}")
+    print("  polnyq and the ABCD form gave " + ("the same bitstream" if speed.same_bitstream
+                                                else "different bitstreams"))
     return 0

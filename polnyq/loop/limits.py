@@ -11,6 +11,7 @@ LOSS_GROWS_OSRS = (64, 128, 256)
 MODIFIED_LOSS_MAX_DB = 0.5
 LINEAR_MODEL_TOLERANCE_DB = 2.0
 FIRST_STATE_PEAK_MAX_V = 1.0
+SECOND_SIMULATION_TOLERANCE_DB = 0.5
 
 
 @dataclass(frozen=True)
@@ -72,17 +73,27 @@ def folding(rows):
     return conventional_folding(rows) + modified_folding(rows)
 
 
+def _largest_gap(name, rows, measured, reference, tolerance, what):
+    """Every row's `measured` SQNR within `tolerance` dB of its `reference`."""
+    if not rows:
+        raise LoopError(f"no {what} to check")
+    for row in rows:
+        for field in (measured, reference):
+            _finite(getattr(row, field), f"{field} SQNR of {row.label} at OSR {row.osr}")
+
+    def gap(row):
+        return getattr(row, measured) - getattr(row, reference)
+
+    worst = max(rows, key=lambda row: abs(gap(row)))
+    return [Verdict(name, abs(gap(worst)) <= tolerance,
+                    f"largest difference {gap(worst):+.2f} dB ({worst.label}, OSR {worst.osr}), "
+                    f"within {tolerance} dB expected")]
+
+
 def linear_model(comparisons):
     """Every simulated SQNR within 2 dB of the linear-model prediction."""
-    if not comparisons:
-        raise LoopError("no linear-model comparison to check")
-    for row in comparisons:
-        _finite(row.simulated, f"simulated SQNR of {row.label} at OSR {row.osr}")
-        _finite(row.predicted, f"predicted SQNR of {row.label} at OSR {row.osr}")
-    worst = max(comparisons, key=lambda row: abs(row.error))
-    return [Verdict("linear_model", abs(worst.error) <= LINEAR_MODEL_TOLERANCE_DB,
-                    f"largest difference {worst.error:+.2f} dB ({worst.label}, OSR {worst.osr}), "
-                    f"within {LINEAR_MODEL_TOLERANCE_DB} dB expected")]
+    return _largest_gap("linear_model", comparisons, "simulated", "predicted",
+                        LINEAR_MODEL_TOLERANCE_DB, "linear-model comparison")
 
 
 def first_state(peak_v, full_scale):
@@ -98,3 +109,9 @@ def full_scale(declared, stable):
     return [Verdict("full_scale_stable", declared < stable,
                     f"declared {declared:g} of Vref against a largest stable amplitude "
                     f"of {stable:.4f}")]
+
+
+def second_simulation(rows):
+    """Every SQNR from simulateDSM within 0.5 dB of polnyq's."""
+    return _largest_gap("second_simulation", rows, "pydsm", "polnyq",
+                        SECOND_SIMULATION_TOLERANCE_DB, "second-simulation row")

@@ -245,13 +245,17 @@ def same_bitstream(first, second, amplitude, study, delta=0.0, bits=1):
     return None if differ.size == 0 else int(differ[0])
 
 
+def bench_input(samples):
+    """The bench's half-scale sine, repeated to `samples`."""
+    samples = whole(samples, "bench samples")
+    return np.resize(spectrum.sine(HALF_SCALE, 31, POINTS, 1, 0), samples)
+
+
 def bench(loop, samples=BENCH_SAMPLES, members=BENCH_MEMBERS, seed=BENCH_SEED, sigma=BENCH_SIGMA):
     """Samples per second of one single-bit run and of an ensemble of deltas, after a
     warm-up run that compiles the kernels."""
-    samples = whole(samples, "bench samples")
     members = whole(members, "ensemble members")
-    u = spectrum.sine(HALF_SCALE, 31, POINTS, 1, 0)
-    u = np.resize(u, samples)
+    u = bench_input(samples)
     deltas = np.random.default_rng(seed).normal(0.0, sigma, members)
     simulate(loop, u[:1024], 1, DELTA, record=False)
     simulate_ensemble(loop, u[:1024], deltas[:1])

@@ -17,7 +17,7 @@ On a fresh machine with the tools below, from the repository's root:
 
 The project needs `signoff`, ngspice, Magic, netgen and KLayout on PATH and the SKY130 kit under `$PDK_ROOT`. `signoff run signoff/integrator.toml` judges what `make` has built: DRC with KLayout's deck and Magic's full rules, LVS, extraction, benches over the corners of `signoff/integrator.limits.toml` and the planted faults. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is still listed in `signoff/pending`, which CI prints.
 
-The Python packages are numpy, scipy, sympy, jinja2, klayout (for `klayout.db`), matplotlib, numba and pytest, all installed from PyPI into `.venv`. numba compiles the behavioural loop simulator, which is the inner loop of every study over delta and OSR.
+The Python packages are numpy, scipy, sympy, jinja2, klayout (for `klayout.db`), matplotlib, numba, pytest and pydsm, all installed from PyPI into `.venv`. numba compiles the behavioural loop simulator, which is the inner loop of every study over delta and OSR. pydsm, the Python port of the Delta-Sigma Toolbox, is in the test extra and gives the loop model a second simulation. It is served only as source and compiles its simulators on install, so it needs gcc, Debian's libblas-dev (its cblas simulator fails to build without `cblas.h`) and the Python headers. `.ci/run` installs these when they are missing. pydsm is licensed under the GPL (version 3 or later), and only the tests and `polnyq loop --against pydsm` import it.
 
 ## Commands
 
@@ -28,7 +28,7 @@ The Python packages are numpy, scipy, sympy, jinja2, klayout (for `klayout.db`),
 | `polnyq layout PLAN` | writes each cell's GDS into build/gds |
 | `polnyq check-rings GDS CELL` | fails when an active MIM unit has an edge that faces neither a dummy nor another active unit |
 | `polnyq caps EXTRACTED` | port capacitances of the extracted `caparray` (ngspice AC) against the hand calculation |
-| `polnyq loop SPEC` | the loop model: NTF and STF, SQNR against OSR, states and the largest stable input, with its checks; `--csv` prints the table, `--bench` the simulator's speed |
+| `polnyq loop SPEC` | the loop model: NTF and STF, SQNR against OSR, states and the largest stable input, with its checks; `--csv` prints the table, `--bench` the simulator's speed, `--against pydsm` adds pydsm's SQNR, or its speed beside ours with `--bench` |
 | `polnyq size SPEC` | Cs and CFB from kT/C, each value with its equation; `--noise` compares kT/C with ngspice .noise |
 | `polnyq tables` | sweeps the 3.3 V devices at the seven corners into tables/ (`make tables`) |
 | `polnyq flicker SPEC` | input pair area and device type from the flicker budget |

@@ -88,6 +88,25 @@ For the 5-bit loops the simulated SQNR is compared with the linear model: white 
 
 The type II loop sits up to 1 dB under the model. Its quantizer does not overload (the quantizer input peaks at about 0.57) and its error power is Delta^2/12 within 1%, so the cause of the difference has not been found. In the eight settling-length runs above the type II difference at OSR 256 reached -1.46 dB, so the 2 dB limit has about 0.5 dB of margin there.
 
+### Second simulation with pydsm
+
+pydsm, the Python port of Schreier's Delta-Sigma Toolbox, gives the single-bit SQNR a second, independent simulation. `polnyq loop specs/integrator.toml --against pydsm` runs its `simulateDSM` on the same half-scale sine, with the same records, window and settling samples, and prints its SQNR beside ours. The Toolbox takes the NTF as zeros, poles and a gain, and realises it with STF = 1. We hand it the exact roots of our sympy NTF, and refuse an NTF whose gain at z = infinity is not 1, because the Toolbox would drop that gain without a word. The NTFs themselves agree within 1e-9 relative at 64 frequencies from DC to fs/2 when pydsm's `evalTF` is compared with our factored sympy expression (tests/test_loop_toolbox.py).
+
+At delta = 0 (`polnyq loop specs/integrator.toml --against pydsm`):
+
+| loop | OSR | polnyq (dB) | pydsm, NTF form (dB) | difference (dB) |
+|---|---|---|---|---|
+| conventional | 32 | 55.17 | 55.09 | -0.08 |
+| conventional | 64 | 70.08 | 70.19 | +0.11 |
+| conventional | 128 | 84.96 | 85.13 | +0.18 |
+| type II | 32 | 42.91 | 42.95 | +0.04 |
+| type II | 64 | 58.21 | 58.22 | +0.02 |
+| type II | 128 | 73.28 | 73.05 | -0.24 |
+
+The check allows 0.5 dB. The bitstreams of the NTF form differ from ours from the first sample, because with STF = 1 the input reaches the quantizer directly, where ours passes two delays. So the command also hands `simulateDSM` the ABCD matrix of our own block diagram (`toolbox.abcd`), with the integrator and resonator states and the delayed quantizer output as states. That form gives our bitstream sample for sample over all 4198400 samples of both loops, and in the tests over 266240 samples of the conventional, Table I and built loops. For the fourth-order loop the two agree for 47412 samples only. While the bitstreams agree, the rounding difference of the two operation orders grows through the open integrator chain (1e-16 at sample 10, 1e-4 at sample 47000) until a decision flips.
+
+`simulateDSM` has no path mismatch, so the delta columns of the tables above have no second simulation. They rest on our simulator alone, with the equation (3) check of the first state.
+
 ## States, scaling and full scale
 
 States are reported in V differential (Vref = 1 V) as the peak and the 99.9th percentile of |x|, the worst over four sines from 1/64 of the band edge to the band edge at OSR 32 (`polnyq loop specs/integrator.toml`, fourth table, single bit, delta = 0):
@@ -111,6 +130,16 @@ The largest stable amplitude is found by bisection between half scale and Vref, 
 
 `polnyq loop --bench` times 2^20 samples of the single-bit type II loop and an ensemble of 64 deltas (drawn with seed 3, sigma 0.1%) on the same input, after a warm-up run that compiles the kernels. On this machine, shared with other jobs, one run gave 12 to 40 Msamples/s and the ensemble 78 to 105 Msamples/s aggregate over several runs.
 
+`polnyq loop --bench --against pydsm` sets our simulator beside `simulateDSM` on the same loop and input at delta = 0. The process pins itself to one core for the bench and gives the old affinity back afterwards. Each of five rounds runs polnyq, then `simulateDSM` on the NTF, then `simulateDSM` on the ABCD matrix, and the rates are the medians of the rounds. pydsm runs its default back end (scipy's BLAS); its cblas back end was not timed. Three runs of `polnyq loop --bench --against pydsm specs/integrator.toml` on an 8-core machine with nothing else running (load 0.6) gave:
+
+| run | polnyq (Msamples/s) | pydsm, NTF form | pydsm, ABCD form | polnyq faster than the NTF form by |
+|---|---|---|---|---|
+| 1 | 42.44 | 1.94 | 1.84 | 21.8 |
+| 2 | 49.87 | 2.84 | 2.74 | 17.6 |
+| 3 | 50.41 | 2.81 | 2.70 | 17.9 |
+
+So our simulator is about 18 times as fast on one core. The ABCD form gave the same bitstream in every round. No test asserts a time.
+
 ## Checks
 
 `polnyq loop specs/integrator.toml` ends with a list of checks and exits with 1 when any fails. The tests recompute the same figures and apply the same limits.
@@ -124,5 +153,6 @@ The largest stable amplitude is found by bisection between half scale and Vref, 
 | 5-bit SQNR against equations (2) plus (9) at OSR 32 and 256 | within 2 dB |
 | first state's peak at the declared full scale | at most 1.0 V differential |
 | declared full scale | under the largest stable amplitude |
+| SQNR of pydsm's `simulateDSM` against ours at delta 0, OSR 32 to 128 (with `--against pydsm`) | within 0.5 dB |
 
 The type II multibit losses up to OSR 2048 are printed but not checked. The 5-bit loop loses 0.63 dB at OSR 1024, where the linear model expects 0.08 dB from folding, and over the eight settling-length runs the largest loss of that sweep moved between 0.05 and 1.23 dB. The test that holds it to 0.5 dB is kept and marked as an expected failure.
