@@ -86,7 +86,7 @@ def test_abcd_gives_the_same_bitstream(loops, name):
     setup = study.setup((32,), 2 ** 16, 4, 4096)
     u = setup.sine(0.5)
     ours = simulate(loop, u, 1, 0.0, record=False).y
-    assert toolbox.leading_agreement(ours, toolbox.simulate_dsm(toolbox.abcd(loop), u)) == u.size
+    assert study.leading_agreement(ours, toolbox.simulate_dsm(toolbox.abcd(loop), u)) == u.size
 
 
 def test_abcd_fourth_order_until_rounding_drifts():
@@ -95,7 +95,7 @@ def test_abcd_fourth_order_until_rounding_drifts():
     loop = diagram.named("type2_4dc1nyq", diagram.TABLE_I["type2_4dc1nyq"])
     u = study.setup((32,), 2 ** 16, 4, 4096).sine(0.5)
     ours = simulate(loop, u, 1, 0.0, record=False).y
-    agreed = toolbox.leading_agreement(ours, toolbox.simulate_dsm(toolbox.abcd(loop), u))
+    agreed = study.leading_agreement(ours, toolbox.simulate_dsm(toolbox.abcd(loop), u))
     assert 10000 < agreed < u.size
 
 
@@ -167,11 +167,11 @@ def test_second_simulation_garbled():
 
 def test_leading_agreement():
     first = np.array([1.0, -1.0, 1.0, 1.0])
-    assert toolbox.leading_agreement(first, first.copy()) == 4
-    assert toolbox.leading_agreement(first, np.array([1.0, -1.0, -1.0, 1.0])) == 2
-    assert toolbox.leading_agreement(first, -first) == 0
+    assert study.leading_agreement(first, first.copy()) == 4
+    assert study.leading_agreement(first, np.array([1.0, -1.0, -1.0, 1.0])) == 2
+    assert study.leading_agreement(first, -first) == 0
     with pytest.raises(LoopError, match="bitstreams of 4 and 3 samples"):
-        toolbox.leading_agreement(first, first[:3])
+        study.leading_agreement(first, first[:3])
 
 
 @pytest.mark.parametrize("seconds", [[1.0, 2.0, 4.0], [4.0, 2.0, 1.0], [2.0, 4.0, 1.0]])

@@ -236,13 +236,22 @@ def stable_amplitude(loop, osr, study, delta=0.0, drop_db=OVERLOAD_DROP_DB, step
     return bisect(stable, HALF_SCALE, high, steps)
 
 
+def leading_agreement(first, second):
+    """Samples of two bitstreams that agree from the start."""
+    first, second = np.asarray(first), np.asarray(second)
+    if first.shape != second.shape:
+        raise LoopError(f"bitstreams of {first.size} and {second.size} samples")
+    differ = np.flatnonzero(first != second)
+    return int(differ[0]) if differ.size else int(first.size)
+
+
 def same_bitstream(first, second, amplitude, study, delta=0.0, bits=1):
     """Index of the first sample where two loops' outputs differ, or None."""
     u = study.sine(amplitude)
     one = simulate(first, u, bits, delta, record=False).y
     two = simulate(second, u, bits, delta, record=False).y
-    differ = np.flatnonzero(one != two)
-    return None if differ.size == 0 else int(differ[0])
+    agreed = leading_agreement(one, two)
+    return None if agreed == one.size else agreed
 
 
 def bench_input(samples):

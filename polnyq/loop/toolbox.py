@@ -11,6 +11,7 @@ import numpy as np
 import sympy
 
 from polnyq.loop import diagram, spectrum
+from polnyq.loop.study import HALF_SCALE, leading_agreement
 from polnyq.loop.diagram import LoopError, z
 from polnyq.loop.simulate import simulate
 
@@ -127,15 +128,6 @@ def simulate_dsm(form, u):
     return v
 
 
-def leading_agreement(first, second):
-    """Samples that agree from the start."""
-    first, second = np.asarray(first), np.asarray(second)
-    if first.shape != second.shape:
-        raise LoopError(f"bitstreams of {first.size} and {second.size} samples")
-    differ = np.flatnonzero(first != second)
-    return int(differ[0]) if differ.size else int(first.size)
-
-
 # second simulation of the SQNR table
 
 @dataclass(frozen=True)
@@ -158,7 +150,7 @@ class Agreement:
     abcd_form: int          # the same with simulateDSM on the ABCD matrix of the diagram
 
 
-def second_simulation(loops, setup, osrs=SECOND_OSRS, amplitude=0.5):
+def second_simulation(loops, setup, osrs=SECOND_OSRS, amplitude=HALF_SCALE):
     """SQNR of the conventional and the built loop at delta 0 from polnyq and from
     simulateDSM on the same input, and how long their bitstreams agree."""
     u = setup.sine(amplitude)
