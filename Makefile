@@ -4,7 +4,7 @@ VENV ?= .venv
 BASE_PYTHON ?= python3
 PYTHON ?= $(VENV)/bin/python
 SPEC ?= specs/integrator.toml
-CELLS = caparray
+CELLS = caparray ota
 SCHEMATICS = caparray ota
 SOURCES = $(shell find polnyq -name '*.py' -o -name '*.j2')
 
@@ -39,8 +39,13 @@ build/gds/integrator.gds: $(GDS)
 loop: venv
 	$(PYTHON) -m polnyq loop $(SPEC)
 
-check-rings: build/gds/caparray.gds
+check-rings: $(GDS)
 	$(PYTHON) -m polnyq check-rings build/gds/caparray.gds caparray
+	$(PYTHON) -m polnyq check-rings build/gds/ota.gds ota
+
+pictures: doc/caparray.png doc/ota.png
+doc/caparray.png doc/ota.png: doc/%.png: build/gds/%.gds polnyq/layout/render.py
+	$(PYTHON) -m polnyq.layout.render $< $* $@
 
 tables: venv
 	$(PYTHON) -m polnyq tables -o tables
@@ -54,4 +59,4 @@ signoff: all
 clean:
 	rm -rf build
 
-.PHONY: all venv plan netlists gds loop check-rings tables test signoff clean
+.PHONY: all venv plan netlists gds loop check-rings pictures tables test signoff clean

@@ -68,7 +68,7 @@ let vcmx_ref = v(cmx)
 let sum_p = v(xp)
 let sum_n = v(xn)
 print vocm vcm_ref vcmx_ref sum_p sum_n
-show m : vds vdsat
+show m : vgs vds vdsat
 
 * Tian probe, voltage injection
 set wr_singlescale

@@ -10,6 +10,8 @@ from pathlib import Path
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 CM_LIMIT_V = 0.05
+# A layout dummy has gate, drain and source on one net, so it sits at vgs = vds = 0 and is never in saturation.
+DUMMY_LIMIT_V = 0.001
 SWING_DROP_DB = 6.0
 KIT_FET = re.compile(r"(?i)sky130_fd_pr__(?:special_)?[np]fet\w*")
 
@@ -47,17 +49,20 @@ def operating_point(text, path):
 
 # transistors
 
+SHOWN = ("vgs", "vds", "vdsat")
+
+
 def shown_transistors(text, path):
-    """(name, vds, vdsat) of every device in the tables that 'show m : vds vdsat' printed."""
+    """(name, vgs, vds, vdsat) of every device in the tables that 'show m : vgs vds vdsat' printed."""
     devices, names, rows = [], None, {}
 
     def close():
         if names is None:
             return
-        for key in ("vds", "vdsat"):
+        for key in SHOWN:
             if len(rows.get(key, ())) != len(names):
                 raise PostError(f"{path}: the show table of {' '.join(names)} has no {key} for every device")
-        devices.extend(zip(names, rows["vds"], rows["vdsat"]))
+        devices.extend(zip(names, *(rows[key] for key in SHOWN)))
 
     for line in text.splitlines():
         words = line.split()
@@ -66,7 +71,7 @@ def shown_transistors(text, path):
         if words[0] == "device":
             close()
             names, rows = words[1:], {}
-        elif names is not None and words[0] in ("vds", "vdsat"):
+        elif names is not None and words[0] in SHOWN:
             if words[0] in rows:
                 raise PostError(f"{path}: the show table of {' '.join(names)} has two {words[0]} rows")
             if not all(re.fullmatch(NUMBER, word) for word in words[1:]):
@@ -140,6 +145,18 @@ def netlist_transistors(deck):
 
 # checks
 
+def tied_off(vgs, vds):
+    return abs(vgs) <= DUMMY_LIMIT_V and abs(vds) <= DUMMY_LIMIT_V
+
+
+def dummy_lines(bench, devices):
+    count = sum(tied_off(vgs, vds) for _, vgs, vds, _ in devices)
+    if not count:
+        return []
+    noun = "dummy" if count == 1 else "dummies"
+    return [f"{bench}: {count} tied-off {noun} (vgs and vds within {1e3 * DUMMY_LIMIT_V:g} mV of 0) left out of the saturation check"]
+
+
 def operating_failures(op, devices, expected):
     """One line for each failed check of the operating point; empty when it holds."""
     failures = []
@@ -153,18 +170,23 @@ def operating_failures(op, devices, expected):
         failures.append("the show table lists no MOSFET")
     elif len(devices) != expected:
         failures.append(f"the show table lists {len(devices)} MOSFETs and the netlist holds {expected}")
-    out = sorted((abs(vds) - abs(vdsat), name, vds, vdsat) for name, vds, vdsat in devices if abs(vds) <= abs(vdsat))
+    active = [(name, vds, vdsat) for name, vgs, vds, vdsat in devices if not tied_off(vgs, vds)]
+    if devices and not active:
+        failures.append(f"every one of the {len(devices)} MOSFETs in the show table is a tied-off dummy")
+    out = sorted((abs(vds) - abs(vdsat), name, vds, vdsat) for name, vds, vdsat in active if abs(vds) <= abs(vdsat))
     if out:
         _, name, vds, vdsat = out[0]
         failures.append(f"{len(out)} MOSFETs with |vds| at or under |vdsat|, worst {name} with vds {vds:.4f} V and vdsat {vdsat:.4f} V")
     return failures
 
 
-def check_operating_point(folder):
+def check_operating_point(folder, bench):
+    """The operating point, its failures and the lines that count the dummies left out."""
     log, deck = folder / "run.log", folder / "run.sp"
     text = read(log)
     op = operating_point(text, log)
-    return op, operating_failures(op, shown_transistors(text, log), netlist_transistors(deck))
+    devices = shown_transistors(text, log)
+    return op, operating_failures(op, devices, netlist_transistors(deck)), dummy_lines(bench, devices)
 
 
 # loop gain
@@ -236,9 +258,8 @@ def loop_figures(folder):
 
 
 def loopgain(folder):
-    op, failures = check_operating_point(folder)
+    op, failures, lines = check_operating_point(folder, "loopgain")
     figures = loop_figures(folder)
-    lines = []
     if figures["ugf_mhz"] is None:
         lines.append("loopgain: |T| does not cross 1 inside the sweep, so ugf_mhz and pm_deg are printed as 0")
         figures["ugf_mhz"] = figures["pm_deg"] = 0.0
@@ -298,10 +319,10 @@ def swing_edges(points, path="the sweep"):
 
 
 def swing(folder):
-    _, failures = check_operating_point(folder)
+    _, failures, lines = check_operating_point(folder, "swing")
     log = folder / "run.log"
     reference, ((low, low_edge), (high, high_edge)) = swing_edges(swing_points(read(log), log), log)
-    lines = [f"swing: gain at zero output {reference:.3f} dB, band from {low:.4f} V to {high:.4f} V"]
+    lines.append(f"swing: gain at zero output {reference:.3f} dB, band from {low:.4f} V to {high:.4f} V")
     for vod, at_edge, side in ((low, low_edge, "negative"), (high, high_edge, "positive")):
         if at_edge:
             lines.append(f"swing: the gain stays within {SWING_DROP_DB:g} dB up to the sweep's {side} end, so that end ({vod:.4f} V) bounds the swing")

@@ -54,8 +54,10 @@ lservon xn servon 1e9
 .control
 * f_low lies far above the servo's L-C resonance (about 1.4 Hz) and far below the OTA's first pole.
 let f_low = 100
-let sweep_step = 0.05
-let half_points = 60
+* Each point solves its operating point from scratch, about 7 s on the extracted netlist, so the
+* sweep is coarse: 0.2 V steps to +-2.4 V, with the 6 dB edges interpolated between points.
+let sweep_step = 0.2
+let half_points = 12
 
 * operating point at zero output
 op
@@ -65,7 +67,7 @@ let vcmx_ref = v(cmx)
 let sum_p = v(xp)
 let sum_n = v(xn)
 print vocm vcm_ref vcmx_ref sum_p sum_n
-show m : vds vdsat
+show m : vgs vds vdsat
 destroy all
 
 * sweep of the servo's target, one AC point each

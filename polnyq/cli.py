@@ -23,11 +23,12 @@ def command_netlist(args):
 
 def command_layout(args):
     from polnyq import plan
-    from polnyq.layout import caparray
+    from polnyq.layout import caparray, ota
     record = plan.read(args.plan)
     out = Path(args.output)
     out.mkdir(parents=True, exist_ok=True)
     caparray.build(record["caparray"], out / "caparray.gds")
+    ota.build(record["ota"], out / "ota.gds")
 
 
 def command_merge(args):
@@ -90,7 +91,7 @@ def main(argv=None):
     sub.add_argument("--top", help="add a top cell holding every merged cell")
     sub.set_defaults(run=command_merge)
 
-    sub = commands.add_parser("check-rings", help="fail when an active MIM unit lacks a neighbour on a side")
+    sub = commands.add_parser("check-rings", help="fail when an active MIM unit lacks a neighbour on a side, or a transistor lacks a closed tap ring of its type")
     sub.add_argument("gds")
     sub.add_argument("cell")
     sub.set_defaults(run=command_check_rings)

@@ -20,6 +20,16 @@ def unit_capacitance(width_um, length_um):
     return rules.MIM_AREA_F_PER_UM2 * (width_um + rules.MIM_GROWTH_UM) * (length_um + rules.MIM_GROWTH_UM)
 
 
+def on_grid(where, record, keys=("w_um", "l_um")):
+    """The record as given, once each size in keys is found on the kit's grid."""
+    for key in keys:
+        if key not in record:
+            raise ValueError(f"{where}: no {key}")
+        if rules.grid_nm(record[key]) is None:
+            raise ValueError(f"{where}: {key} = {record[key]!r} is not on the kit's {rules.GRID} nm grid")
+    return record
+
+
 def side_grid(units, width_um, length_um):
     """Rows and columns of one side's units, rows even so that the ABBA row order is point symmetric."""
     total = sum(units.values())
@@ -165,8 +175,8 @@ def build_caparray(spec):
     unit_ff = unit_capacitance(spec.unit_w_um, spec.unit_l_um) * 1e15
     return {
         "cell": "caparray",
-        "unit": {"w_um": spec.unit_w_um, "l_um": spec.unit_l_um, "c_ff": round(unit_ff, 3),
-                 "equation": "C = 2 fF/um2 (W + 0.15 um)(L + 0.15 um)"},
+        "unit": on_grid("caparray unit", {"w_um": spec.unit_w_um, "l_um": spec.unit_l_um, "c_ff": round(unit_ff, 3),
+                                          "equation": "C = 2 fF/um2 (W + 0.15 um)(L + 0.15 um)"}),
         "rows": rows,
         "cols": columns,
         "side_of_row": [RING] + side_of + [RING],
@@ -185,6 +195,7 @@ KIT_MODELS = {"nfet_g5v0d10v5": "sky130_fd_pr__nfet_g5v0d10v5", "pfet_g5v0d10v5"
 def build_ota(spec):
     """Devices of the OTA from its sizing, with the bench's network and the figures that the sizing predicts."""
     from polnyq import devices
+    from polnyq.layout import ota as ota_layout
     from polnyq.sizing import ota
 
     sizing = ota.size(spec)
@@ -204,16 +215,20 @@ def build_ota(spec):
             "drain_a": {role: point["current"] for role, point in op.points.items()},
             "gm_s": {role: point["gm_id_1_v"] * point["current"] for role, point in op.points.items()},
         }
+    parts = [on_grid(f"ota device {device.name}",
+                     {"name": device.name, "role": device.role, "kind": device.kind,
+                      "model": KIT_MODELS[device.kind], "fingers": device.fingers,
+                      "w_um": device.width_um, "l_um": device.length_um,
+                      "drain": device.drain, "gate": device.gate, "source": device.source, "bulk": device.bulk})
+             for device in sizing.devices]
     return {
         "cell": "ota",
         "generator": "polnyq.sizing.ota",
         "ports": list(OTA_PORTS),
-        "finger_w_um": ota.FINGER_UM,
+        "finger_w_um": on_grid("ota", {"finger_w_um": ota.FINGER_UM}, ("finger_w_um",))["finger_w_um"],
         "junction": devices.junction_geometry(),
-        "devices": [{"name": device.name, "role": device.role, "kind": device.kind, "model": KIT_MODELS[device.kind],
-                     "fingers": device.fingers, "w_um": device.width_um, "l_um": device.length_um,
-                     "drain": device.drain, "gate": device.gate, "source": device.source, "bulk": device.bulk}
-                    for device in sizing.devices],
+        "devices": parts,
+        "arrays": ota_layout.arrange(parts),
         "topology": dataclasses.asdict(t),
         "currents_a": {"unit": t.unit, "tail": t.i_tail, "fold": t.i_fold, "top": t.i_top},
         "vcmx_v": t.vcmx,

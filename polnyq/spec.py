@@ -68,6 +68,14 @@ def quantity(text, unit, key, path):
     return float(number) * PREFIX[prefix]
 
 
+def length(text, key, path):
+    """'9.5 um' -> 9500, in whole nm on the kit's grid."""
+    size = rules.grid_nm(quantity(text, "m", key, path) * 1e6)
+    if size is None:
+        raise SpecError(f"{path}: {key} = {text.strip()} is not on the kit's {rules.GRID} nm grid")
+    return size
+
+
 @dataclass(frozen=True)
 class Spec:
     path: str
@@ -123,7 +131,10 @@ def load(path):
         if name not in data.get(section, {}):
             raise SpecError(f"{path}: missing key {key}")
         raw = data[section][name]
-        if isinstance(kind, str):
+        # lengths are held in whole nm, every other quantity in SI units
+        if kind == "m":
+            values[name] = length(raw, key, path)
+        elif isinstance(kind, str):
             values[name] = quantity(raw, kind, key, path)
         elif kind is int:
             if isinstance(raw, bool) or not isinstance(raw, int):
@@ -190,14 +201,13 @@ def load(path):
     if units["c1"] != units["c2"]:
         raise SpecError(f"{path}: capacitors.c1_units and c2_units must be equal in double sampling")
 
-    width_um = round(values["unit_w"] * 1e9) / 1000
-    length_um = round(values["unit_l"] * 1e9) / 1000
-    for key, size in (("capacitors.unit_w", width_um), ("capacitors.unit_l", length_um)):
-        if size < rules.CAPM_1 / 1000:
-            raise SpecError(f"{path}: {key} = {size:g} um is below the kit's minimum capm width "
-                            f"of {rules.CAPM_1 / 1000:g} um (capm.1)")
-        if size > rules.CAPM_6 / 1000:
-            raise SpecError(f"{path}: {key} = {size:g} um is above the largest capm side "
+    for name in ("unit_w", "unit_l"):
+        size = values[name]
+        if size < rules.CAPM_1:
+            raise SpecError(f"{path}: capacitors.{name} = {size / 1000:g} um is below the kit's minimum "
+                            f"capm width of {rules.CAPM_1 / 1000:g} um (capm.1)")
+        if size > rules.CAPM_6:
+            raise SpecError(f"{path}: capacitors.{name} = {size / 1000:g} um is above the largest capm side "
                             f"of {rules.CAPM_6 / 1000:g} um (capm.6)")
 
     dummies = []
@@ -217,7 +227,8 @@ def load(path):
                 full_scale=values["full_scale"], vdd_min=values["vdd_min"], vdd_max=values["vdd_max"],
                 temp_min=values["temp_min"], temp_max=values["temp_max"], vcm=values["vcm"],
                 cm_tolerance=values["cm_tolerance"],
-                unit_w_um=width_um, unit_l_um=length_um, units=units, in_place_dummies=tuple(dummies),
+                unit_w_um=values["unit_w"] / 1000, unit_l_um=values["unit_l"] / 1000, units=units,
+                in_place_dummies=tuple(dummies),
                 noise_inband=values["inband"], scatter_margin=values["scatter_margin"],
                 flicker_share=values["flicker_share"], cl=values["cl"], cp=values["cp"],
                 ccm=values["ccm"], ibias=values["ibias"])

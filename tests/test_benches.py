@@ -164,12 +164,13 @@ def test_both_benches_share_parameters():
 # synthetic run folders for the post script
 
 def show_block(devices):
-    names = " ".join(name for name, _, _ in devices)
+    names = " ".join(name for name, *_ in devices)
     return (" BSIM4v5: Berkeley Short Channel IGFET Model-4\n"
             f"     device {names}\n"
             f"      model {' '.join('x:nhv_model.1' for _ in devices)}\n"
-            f"        vds {' '.join(str(vds) for _, vds, _ in devices)}\n"
-            f"      vdsat {' '.join(str(vdsat) for _, _, vdsat in devices)}\n")
+            f"        vgs {' '.join(str(vgs) for _, vgs, _, _ in devices)}\n"
+            f"        vds {' '.join(str(vds) for _, _, vds, _ in devices)}\n"
+            f"      vdsat {' '.join(str(vdsat) for *_, vdsat in devices)}\n")
 
 
 def op_text(vocm=1.5, sum_p=1.1, sum_n=1.1):
@@ -177,7 +178,9 @@ def op_text(vocm=1.5, sum_p=1.1, sum_n=1.1):
             f"sum_p = {sum_p:.9e}\nsum_n = {sum_n:.9e}\n")
 
 
-GOOD_DEVICES = [("m.xota.x1.msky", 0.9, 0.2), ("m.xota.x2.msky", 1.1, 0.25)]
+GOOD_DEVICES = [("m.xota.x1.msky", 1.2, 0.9, 0.2), ("m.xota.x2.msky", 1.3, 1.1, 0.25)]
+# gate, drain and source on one net, as ngspice prints a finger array's end dummy
+DUMMY = ("m.xota.x84.msky", 0, 0, 0.0462)
 
 
 def fake_run(folder, log, transistors=2):
@@ -317,14 +320,62 @@ def test_summing_node_just_inside(sum_p):
 
 @pytest.mark.parametrize("vds, vdsat, count", [(0.2001, 0.2, 0), (0.2, 0.2, 1), (0.1999, 0.2, 1), (-0.2001, -0.2, 0), (-0.1999, 0.2, 1)])
 def test_saturation_limit(vds, vdsat, count):
-    found = failures(devices=[("m1", vds, vdsat), ("m2", 1.0, 0.2)])
+    found = failures(devices=[("m1", 1.0, vds, vdsat), ("m2", 1.0, 1.0, 0.2)])
     assert len(found) == count
 
 
 @pytest.mark.parametrize("first, second, worst", [(0.15, 0.05, "m2"), (0.05, 0.15, "m1")])
 def test_worst_device_in_both_orders(first, second, worst):
-    found = failures(devices=[("m1", first, 0.2), ("m2", second, 0.2)])
+    found = failures(devices=[("m1", 1.0, first, 0.2), ("m2", 1.0, second, 0.2)])
     assert len(found) == 1 and found[0].startswith("2 MOSFETs") and f"worst {worst} " in found[0]
+
+
+# tied-off dummies
+
+@pytest.mark.parametrize("vgs, vds, count", [
+    (0.0009, 0, 0), (0, 0.0009, 0), (-0.0009, -0.0009, 0), (0.001, -0.001, 0),
+    (0.0011, 0, 1), (-0.0011, 0, 1), (0, 0.0011, 1), (0, -0.0011, 1),
+])
+def test_dummy_limit(vgs, vds, count):
+    found = failures(devices=[("m1", vgs, vds, 0.0462), ("m2", 1.0, 1.0, 0.2)])
+    assert len(found) == count and all("worst m1 " in line for line in found)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_dummy_beside_a_failing_device(order):
+    # unchecked, the dummy would be the worst device, 46 mV under its vdsat against 10 mV
+    devices = [DUMMY, ("m.xota.x3.msky", 1.0, 0.19, 0.2)][::order]
+    assert failures(devices=devices) == ["1 MOSFETs with |vds| at or under |vdsat|, worst m.xota.x3.msky "
+                                         "with vds 0.1900 V and vdsat 0.2000 V"]
+    assert post.dummy_lines("loopgain", devices) == ["loopgain: 1 tied-off dummy (vgs and vds within 1 mV of 0) "
+                                                     "left out of the saturation check"]
+
+
+def test_dummies_still_count_against_the_netlist():
+    assert failures(devices=[*GOOD_DEVICES, DUMMY], expected=3) == []
+    found = failures(devices=[*GOOD_DEVICES, DUMMY], expected=2)
+    assert len(found) == 1 and "lists 3 MOSFETs and the netlist holds 2" in found[0]
+
+
+def test_only_dummies_fails():
+    found = failures(devices=[DUMMY, DUMMY], expected=2)
+    assert found == ["every one of the 2 MOSFETs in the show table is a tied-off dummy"]
+
+
+def test_no_dummy_prints_no_line():
+    assert post.dummy_lines("loopgain", GOOD_DEVICES) == []
+
+
+@pytest.mark.parametrize("bench", ["loopgain", "swing"])
+def test_post_counts_the_dummies(tmp_path, bench):
+    devices = [DUMMY, *GOOD_DEVICES, DUMMY]
+    folder = fake_run(tmp_path, op_text() + show_block(devices) + sweep_text(sweep(lambda v: 1e3)), transistors=4)
+    write_loop_data(folder, single_pole(1e3, 1e4, [100 * 10 ** (k / 20) for k in range(200)]), 2e3)
+    done = run_post(bench, folder)
+    assert done.returncode == 0, done.stderr
+    assert "FAILED" not in done.stdout, done.stdout
+    line = f"{bench}: 2 tied-off dummies (vgs and vds within 1 mV of 0) left out of the saturation check"
+    assert done.stdout.splitlines().count(line) == 1, done.stdout
 
 
 def test_no_transistor_fails():
@@ -340,8 +391,8 @@ def test_transistor_count_against_netlist(expected):
 # show tables and netlists
 
 def test_show_tables_read_in_blocks():
-    text = show_block(GOOD_DEVICES) + "Doing analysis\n" + show_block([("m.x3", -1.2, 0.3)]) + "No. of Data Rows : 1\n"
-    assert post.shown_transistors(text, "run.log") == [*GOOD_DEVICES, ("m.x3", -1.2, 0.3)]
+    text = show_block(GOOD_DEVICES) + "Doing analysis\n" + show_block([("m.x3", -1.5, -1.2, 0.3)]) + "No. of Data Rows : 1\n"
+    assert post.shown_transistors(text, "run.log") == [*GOOD_DEVICES, ("m.x3", -1.5, -1.2, 0.3)]
 
 
 def test_no_show_table_reads_empty():
@@ -352,6 +403,10 @@ def test_no_show_table_reads_empty():
     (lambda text: text.replace(" 0.25\n", "\n"), "no vdsat for every device"),
     (lambda text: text.replace("0.9", "0.9x"), "not all numbers"),
     (lambda text: re.sub(r"(?m)^\s+vds .*\n", "", text), "no vds for every device"),
+    (lambda text: re.sub(r"(?m)^\s+vgs .*\n", "", text), "no vgs for every device"),
+    (lambda text: text.replace(" 1.3\n", "\n"), "no vgs for every device"),
+    (lambda text: text.replace("1.3", "-"), "not all numbers"),
+    (lambda text: re.sub(r"(?m)^(\s+vgs .*\n)", r"\1\1", text), "two vgs rows"),
 ])
 def test_garbled_show_table_fails(damage, message):
     with pytest.raises(post.PostError, match=f"run.log: .*{message}"):

@@ -8,9 +8,10 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from polnyq.checks.rings import RingCheckError, check_rings, run
+from polnyq.checks.rings import SIDES, RingCheckError, check_rings, run
 from polnyq.layout.rules import (
-    CAPM, CAPM_3, MET2, MET2_LABEL, MET3, MET3_LABEL, MET4, MET4_LABEL, VIA2, VIA3,
+    CAPM, CAPM_3, DIFF, MET2, MET2_LABEL, MET3, MET3_LABEL, MET4, MET4_LABEL, NSDM, NWELL, POLY,
+    PSDM, TAP, VIA2, VIA3,
 )
 
 REPO = Path(__file__).resolve().parents[1]
@@ -189,3 +190,216 @@ def test_module_entry_point(tmp_path):
     done = subprocess.run([sys.executable, "-m", "polnyq.checks.rings", gds, "ARRAY"],
                           cwd=REPO, capture_output=True, text=True)
     assert (done.returncode, done.stdout) == (0, "check-rings PASS: 9 active units, 16 dummy units\n")
+
+
+# transistors and guard rings
+
+RING = 400                                # tap ring width, nm
+
+
+def ring_boxes(x=0, y=0, sides=SIDES, gap=None, right=5000):
+    """Four overlapping sides of a ring around the finger array at (x, y); with `gap`
+    the top side is drawn as two pieces that far apart."""
+    x0, y0, x1, y1 = x - 1500, y - 1500, x + right, y + 3000
+    boxes = {"left": [(x0, y0, x0 + RING, y1)], "right": [(x1 - RING, y0, x1, y1)],
+             "bottom": [(x0, y0, x1, y0 + RING)], "top": [(x0, y1 - RING, x1, y1)]}
+    if gap is not None:
+        boxes["top"] = [(x0, y1 - RING, x + 1750, y1), (x + 1750 + gap, y1 - RING, x1, y1)]
+    return [box for side in sides for box in boxes[side]]
+
+
+class Fets:
+    """Finger arrays, tap rings and wells drawn into one cell, nm."""
+
+    def __init__(self, name="FETS"):
+        self.layout = kdb.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+
+    def rect(self, ld, x0, y0, x1, y1, grow=0):
+        self.cell.shapes(self.layout.layer(*ld)).insert(kdb.Box(x0 - grow, y0 - grow, x1 + grow, y1 + grow))
+        return self
+
+    def fingers(self, x=0, y=0, implant=NSDM, count=3):
+        """Poly fingers over one diff whose lower left corner is at (x, y)."""
+        self.rect(DIFF, x, y, x + 3500, y + 1500)
+        self.rect(implant, x, y, x + 3500, y + 1500, grow=125)
+        for left in (500, 1500, 2500)[:count]:
+            self.rect(POLY, x + left, y - 300, x + left + 500, y + 1800)
+        return self
+
+    def ring(self, x=0, y=0, implant=PSDM, **kw):
+        for box in ring_boxes(x, y, **kw):
+            self.rect(TAP, *box)
+            self.rect(implant, *box, grow=125)
+        return self
+
+    def write(self, path):
+        self.layout.write(str(path))
+        return str(path)
+
+
+def gate_lines(kind, x=0, count=3):
+    ring = "p+ tap ring" if kind == "nfet" else "n+ tap ring in its n-well"
+    return [f"no guard ring: {kind} gate at ({(x + left) / 1000:g}, 0.75) um is not enclosed by a closed {ring}"
+            for left in (750, 1750, 2750)[:count]]
+
+
+def check_fets(tmp_path, capsys, fets, cell="FETS"):
+    code = run(fets.write(tmp_path / "fets.gds"), cell)
+    return code, capsys.readouterr().out.splitlines()
+
+
+NFET_FAIL = gate_lines("nfet") + ["check-rings FAIL: 3 transistors without a guard ring"]
+PFET_FAIL = gate_lines("pfet") + ["check-rings FAIL: 3 transistors without a guard ring"]
+WELL = (-2100, -2100, 5600, 3600)         # n-well over the array and its ring
+
+
+@pytest.mark.parametrize("ring", [{}, {"gap": 0}], ids=["whole", "abutting"])
+def test_nfet_in_closed_p_tap_ring_passes(tmp_path, capsys, ring):
+    fets = Fets().fingers().ring(**ring)
+    assert check_fets(tmp_path, capsys, fets) == (0, ["check-rings PASS: 3 transistors, 3 guarded"])
+    assert {t.kind for t in check_rings(tmp_path / "fets.gds", "FETS").transistors} == {"nfet"}
+
+
+@pytest.mark.parametrize("ring", [
+    {"sides": ("left", "right", "bottom")}, {"gap": 1}, {"gap": 300}, {"implant": NSDM}, None,
+], ids=["side_missing", "gap_1nm", "gap_300nm", "n_tap", "no_ring"])
+def test_nfet_without_closed_p_tap_ring_fails(tmp_path, capsys, ring):
+    fets = Fets().fingers()
+    if ring is not None:
+        fets.ring(**ring)
+    assert check_fets(tmp_path, capsys, fets) == (1, NFET_FAIL)
+
+
+@pytest.mark.parametrize("inner, guarded", [(1000, 1), (999, 0)])
+def test_gate_must_lie_wholly_in_the_hole(tmp_path, capsys, inner, guarded):
+    fets = Fets().fingers().ring(right=inner + RING)
+    assert check_fets(tmp_path, capsys, fets) == (
+        1, gate_lines("nfet")[guarded:] + [f"check-rings FAIL: {3 - guarded} transistors without a guard ring"])
+
+
+def test_ring_closed_only_at_corners_fails(tmp_path, capsys):
+    fets = Fets().fingers()
+    x0, y0, x1, y1 = -1500 + RING, -1500 + RING, 5000 - RING, 3000 - RING
+    for box in ((-1500, y0, x0, y1), (x1, y0, 5000, y1), (x0, -1500, x1, y0), (x0, y1, x1, 3000)):
+        fets.rect(TAP, *box).rect(PSDM, *box, grow=125)
+    assert check_fets(tmp_path, capsys, fets) == (1, NFET_FAIL)
+
+
+def test_pfet_in_closed_n_tap_ring_of_its_well_passes(tmp_path, capsys):
+    fets = Fets().fingers(implant=PSDM).ring(implant=NSDM).rect(NWELL, *WELL)
+    assert check_fets(tmp_path, capsys, fets) == (0, ["check-rings PASS: 3 transistors, 3 guarded"])
+    assert {t.kind for t in check_rings(tmp_path / "fets.gds", "FETS").transistors} == {"pfet"}
+
+
+def test_pfet_ring_in_another_well_fails(tmp_path, capsys):
+    fets = Fets().fingers(implant=PSDM).ring(implant=NSDM).rect(NWELL, 0, 0, 3500, 1500, grow=300)
+    for box in ring_boxes():
+        fets.rect(NWELL, *box, grow=400)
+    assert check_fets(tmp_path, capsys, fets) == (1, PFET_FAIL)
+
+
+@pytest.mark.parametrize("well", [WELL, (-300, -300, 3800, 1800)], ids=["ring_in_well", "ring_outside_well"])
+def test_p_tap_ring_around_pfet_fails(tmp_path, capsys, well):
+    fets = Fets().fingers(implant=PSDM).ring(implant=PSDM).rect(NWELL, *well)
+    assert check_fets(tmp_path, capsys, fets) == (1, PFET_FAIL)
+
+
+@pytest.mark.parametrize("order", [(0, 20000), (20000, 0)], ids=["left_first", "right_first"])
+@pytest.mark.parametrize("guarded", [0, 20000])
+def test_only_the_unguarded_array_is_named(tmp_path, capsys, order, guarded):
+    fets = Fets()
+    for x in order:
+        fets.fingers(x, count=1)
+        if x == guarded:
+            fets.ring(x)
+    bare = 20000 - guarded
+    assert check_fets(tmp_path, capsys, fets) == (
+        1, gate_lines("nfet", bare, count=1) + ["check-rings FAIL: 1 transistors without a guard ring"])
+
+
+def test_placed_cells_and_arrays_are_checked(tmp_path, capsys):
+    fets = Fets("GUARDED").fingers(count=1).ring()
+    guarded = fets.cell
+    fets.cell = fets.layout.create_cell("BARE")
+    bare = fets.fingers(count=1).cell
+    fets.cell = fets.layout.create_cell("TOP")
+    fets.cell.insert(kdb.CellInstArray(guarded.cell_index(), kdb.Trans(kdb.Trans.R90, 0, 0),
+                                       kdb.Vector(20000, 0), kdb.Vector(0, 20000), 2, 2))
+    fets.cell.insert(kdb.CellInstArray(bare.cell_index(), kdb.Trans(60000, 0)))
+    assert check_fets(tmp_path, capsys, fets, "TOP") == (
+        1, gate_lines("nfet", 60000, count=1) + ["check-rings FAIL: 1 transistors without a guard ring"])
+
+
+@pytest.mark.parametrize("guarded, out", [
+    (True, ["check-rings PASS: 9 active units, 16 dummy units, 1 transistors, 1 guarded"]),
+    (False, gate_lines("nfet", -20000, count=1)
+     + ["check-rings FAIL: 0 open edges, 1 transistors without a guard ring"]),
+])
+def test_mim_array_and_transistors_together(tmp_path, capsys, guarded, out):
+    fets = Fets()
+    fets.layout.read(draw(tmp_path / "array.gds", FULL))
+    fets.cell = fets.layout.cell("ARRAY")
+    fets.fingers(-20000, count=1)
+    if guarded:
+        fets.ring(-20000)
+    assert check_fets(tmp_path, capsys, fets, "ARRAY") == (0 if guarded else 1, out)
+
+
+def _garbled(path):
+    path.write_bytes(os.urandom(4096))
+    return str(path)
+
+
+def _truncated(path):
+    whole = Fets().fingers().ring().write(path)
+    Path(whole).write_bytes(Path(whole).read_bytes()[:300])
+    return whole
+
+
+def _undefined_child(path):
+    """A guarded array beside a placed cell whose definition is cut out of the file."""
+    fets = Fets("BARE").fingers(count=1)
+    bare = fets.cell
+    fets.cell = fets.layout.create_cell("FETS")
+    fets.fingers(count=1).ring().cell.insert(kdb.CellInstArray(bare.cell_index(), kdb.Trans(20000, 0)))
+    data, records, at = Path(fets.write(path)).read_bytes(), [], 0
+    while at < len(data) and int.from_bytes(data[at:at + 2], "big"):
+        size = int.from_bytes(data[at:at + 2], "big")
+        records.append(data[at:at + size])
+        at += size
+    kept, start, drop = [], 0, False
+    for record in records:                # BGNSTR 05, STRNAME 06, ENDSTR 07
+        if record[2] == 0x05:
+            start = len(kept)
+        kept.append(record)
+        drop = drop or (record[2] == 0x06 and record[4:].rstrip(b"\0") == b"BARE")
+        if record[2] == 0x07 and drop:
+            del kept[start:]
+            drop = False
+    Path(path).write_bytes(b"".join(kept))
+    return str(path)
+
+
+@pytest.mark.parametrize("make, words", [
+    (lambda path: str(path), "no such file"),
+    (_garbled, "cannot read"),
+    (_truncated, "cannot read"),
+    (lambda path: Fets().rect(POLY, 0, 0, 500, 2000).rect(DIFF, 1000, 0, 3000, 2000).write(path),
+     "no MIM unit and no transistor"),
+    (_undefined_child, "not defined"),
+], ids=["missing", "garbled", "truncated", "no_device", "undefined_child"])
+def test_unusable_input_exits_2(tmp_path, capsys, make, words):
+    code = run(make(tmp_path / "in.gds"), "FETS")
+    out = capsys.readouterr().out.splitlines()
+    assert code == 2 and len(out) == 1 and out[0].startswith("check-rings ERROR:") and words in out[0], out
+
+
+def test_cli_names_unguarded_gates(tmp_path):
+    gds = Fets().fingers().ring(implant=NSDM).write(tmp_path / "fets.gds")
+    done = subprocess.run([sys.executable, "-m", "polnyq", "check-rings", gds, "FETS"],
+                          cwd=REPO, capture_output=True, text=True)
+    assert done.returncode == 1
+    assert done.stdout.splitlines() == NFET_FAIL
+    assert "without a guard ring" in done.stdout

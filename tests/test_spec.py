@@ -104,10 +104,15 @@ BAD = [
     pytest.param({"capacitors.c1_units": "0", "capacitors.c2_units": "0"}, "capacitors.c1_units",
                  id="c1-c2-zero"),
     pytest.param({"capacitors.c1_units": "14"}, "capacitors.c1_units", id="c1-not-c2"),
-    pytest.param({"capacitors.unit_w": nm(rules.CAPM_1 - 1)}, "capacitors.unit_w", id="unit_w-below-capm.1"),
-    pytest.param({"capacitors.unit_l": nm(rules.CAPM_1 - 1)}, "capacitors.unit_l", id="unit_l-below-capm.1"),
-    pytest.param({"capacitors.unit_w": nm(rules.CAPM_6 + 1)}, "capacitors.unit_w", id="unit_w-above-capm.6"),
-    pytest.param({"capacitors.unit_l": nm(rules.CAPM_6 + 1)}, "capacitors.unit_l", id="unit_l-above-capm.6"),
+    pytest.param({"capacitors.unit_w": nm(rules.CAPM_1 - rules.GRID)}, "capacitors.unit_w",
+                 id="unit_w-below-capm.1"),
+    pytest.param({"capacitors.unit_l": nm(rules.CAPM_1 - rules.GRID)}, "capacitors.unit_l",
+                 id="unit_l-below-capm.1"),
+    pytest.param({"capacitors.unit_w": nm(rules.CAPM_6 + rules.GRID)}, "capacitors.unit_w",
+                 id="unit_w-above-capm.6"),
+    pytest.param({"capacitors.unit_l": nm(rules.CAPM_6 + rules.GRID)}, "capacitors.unit_l",
+                 id="unit_l-above-capm.6"),
+    pytest.param({"capacitors.unit_w": '"1e400 um"'}, "capacitors.unit_w", id="unit_w-overflow"),
     pytest.param({"capacitors.unit_h": '"9.5 um"'}, "capacitors.unit_h", id="unknown-key"),
     pytest.param({"layout.pitch": '"12 um"'}, "layout.pitch", id="unknown-table"),
     pytest.param({"version": "1"}, "version", id="unknown-top-level-number"),
@@ -172,6 +177,37 @@ def test_missing_key(tmp_path, key):
 def test_unit_size_at_the_capm_limit_loads(tmp_path, key, size):
     spec = load(write_spec(tmp_path, {f"capacitors.{key}": nm(size)}))
     assert getattr(spec, f"{key}_um") == size / 1000
+
+
+@pytest.mark.parametrize("key", ["unit_w", "unit_l"])
+@pytest.mark.parametrize("size", [rules.CAPM_1 - rules.GRID, rules.CAPM_6 + rules.GRID], ids=["capm.1", "capm.6"])
+def test_unit_size_just_past_the_capm_limit(tmp_path, key, size):
+    message = rejected(write_spec(tmp_path, {f"capacitors.{key}": nm(size)}), f"capacitors.{key}")
+    assert f"= {size / 1000:g} um is" in message
+
+
+# the kit's manufacturing grid
+
+@pytest.mark.parametrize("key", ["capacitors.unit_w", "capacitors.unit_l"])
+@pytest.mark.parametrize("size", ["9.502 um", "9.5001 um", "9503 nm", "9.5e-6 um"])
+def test_unit_size_off_the_grid(tmp_path, key, size):
+    message = rejected(write_spec(tmp_path, {key: f'"{size}"'}), key)
+    assert f"{key} = {size} is not on the kit's {rules.GRID} nm grid" in message
+
+
+@pytest.mark.parametrize("key", ["unit_w", "unit_l"])
+@pytest.mark.parametrize("size, expected", [("9.5 um", 9.5), ("9.505 um", 9.505), ("9.495 um", 9.495),
+                                            ("9.5e-6 m", 9.5), ("9505 nm", 9.505), ("0.0095 mm", 9.5)])
+def test_unit_size_on_the_grid_loads(tmp_path, key, size, expected):
+    spec = load(write_spec(tmp_path, {f"capacitors.{key}": f'"{size}"'}))
+    assert getattr(spec, f"{key}_um") == expected
+
+
+@pytest.mark.parametrize("key", ["capacitors.unit_w", "capacitors.unit_l"])
+@pytest.mark.parametrize("text", ['"9.5.0 um"', '"nine um"', '"9.5 um um"', '""', "[9.5]"])
+def test_garbled_unit_size(tmp_path, key, text):
+    message = rejected(write_spec(tmp_path, {key: text}), key)
+    assert "not on the kit's" not in message
 
 
 # file level

@@ -1,4 +1,4 @@
-"""check-rings: every active MIM unit must face another unit on all four sides.
+"""check-rings: active MIM units faced on all four sides, transistors inside closed tap rings.
 
 A unit is one capm shape (merged, flattened).  It is ACTIVE when its top plate
 (the capm, reached from met4 through via3 on capm) and its bottom plate (the
@@ -7,6 +7,13 @@ Every other unit is a DUMMY.  An active unit's edge is closed when some other
 unit lies beyond it, at a gap of at most the edge's length, and spans the
 whole edge.
 
+A transistor is one merged piece of poly over diff, a pfet when it overlaps
+nwell and an nfet otherwise.  An nfet is guarded when it lies wholly inside a
+hole of the merged p+ tap (tap and psdm, outside nwell).  A pfet is guarded
+when it lies wholly inside one nwell polygon and inside a hole of the merged
+n+ tap (tap and nsdm) of that same polygon.  Tap pieces that touch only at a
+corner are kept apart, so a ring closed by a corner point has no hole.
+
     python -m polnyq.checks.rings GDS CELL
 """
 
@@ -14,12 +21,13 @@ from __future__ import annotations
 
 import os
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
 from polnyq.layout.rules import (
-    CAPM, MET2, MET2_LABEL, MET3, MET3_LABEL, MET4, MET4_LABEL, VIA2, VIA3,
+    CAPM, DIFF, MET2, MET2_LABEL, MET3, MET3_LABEL, MET4, MET4_LABEL, NSDM, NWELL, POLY, PSDM,
+    TAP, VIA2, VIA3,
 )
 
 SIDES = ("left", "right", "bottom", "top")
@@ -27,7 +35,7 @@ TAG = "check-rings"
 
 
 class RingCheckError(Exception):
-    """The input cannot be checked (missing file, bad GDS, missing cell, no capm)."""
+    """The input cannot be checked (missing file, bad GDS, missing cell, no capm and no gate)."""
 
 
 @dataclass(frozen=True)
@@ -38,12 +46,21 @@ class Unit:
     bottom: str | None = None   # label of the bottom-plate net
 
 
+@dataclass(frozen=True)
+class Transistor:
+    box: kdb.Box          # bounding box of the gate, dbu
+    kind: str             # nfet or pfet
+    guarded: bool
+
+
 @dataclass
 class RingReport:
     cell: str
     dbu: float
     units: list[Unit]
     open_edges: list[str]
+    transistors: list[Transistor] = field(default_factory=list)
+    unguarded: list[str] = field(default_factory=list)
 
     @property
     def active(self) -> int:
@@ -54,13 +71,26 @@ class RingReport:
         return len(self.units) - self.active
 
     @property
+    def guarded(self) -> int:
+        return sum(t.guarded for t in self.transistors)
+
+    @property
     def passed(self) -> bool:
-        return not self.open_edges
+        return not self.open_edges and not self.unguarded
 
     def summary(self) -> str:
+        counts = []
         if self.passed:
-            return f"{TAG} PASS: {self.active} active units, {self.dummies} dummy units"
-        return f"{TAG} FAIL: {len(self.open_edges)} open edges"
+            if self.units:
+                counts.append(f"{self.active} active units, {self.dummies} dummy units")
+            if self.transistors:
+                counts.append(f"{len(self.transistors)} transistors, {self.guarded} guarded")
+            return f"{TAG} PASS: " + ", ".join(counts)
+        if self.units:
+            counts.append(f"{len(self.open_edges)} open edges")
+        if self.transistors:
+            counts.append(f"{len(self.unguarded)} transistors without a guard ring")
+        return f"{TAG} FAIL: " + ", ".join(counts)
 
 
 def _load(gds_path: str, cell: str) -> tuple[kdb.Layout, kdb.Cell]:
@@ -74,6 +104,12 @@ def _load(gds_path: str, cell: str) -> tuple[kdb.Layout, kdb.Cell]:
     top = layout.cell(cell)
     if top is None:
         raise RingCheckError(f"cell {cell!r} not found in {gds_path}")
+    # KLayout reads a reference to an undefined structure as an empty ghost cell, which
+    # would hide its devices from the check, so we refuse such a file.
+    ghosts = sorted(layout.cell(index).name for index in top.called_cells()
+                    if layout.cell(index).is_ghost_cell())
+    if ghosts:
+        raise RingCheckError(f"cell {cell!r} places cells not defined in {gds_path}: {', '.join(ghosts)}")
     top.flatten(True)
     return layout, top
 
@@ -140,15 +176,15 @@ def _um(value: float) -> str:
     return "0" if text == "-0" else text
 
 
-def check_rings(gds_path: str, cell: str) -> RingReport:
-    """Classify the MIM units of `cell` and list the open edges of its active units."""
-    layout, top = _load(str(gds_path), cell)
+def _flat(layout: kdb.Layout, top: kdb.Cell, ld: tuple[int, int]) -> kdb.Region:
+    return kdb.Region(top.begin_shapes_rec(layout.layer(*ld)))
+
+
+def _mim_units(layout: kdb.Layout, top: kdb.Cell, shapes: kdb.Region, cell: str):
+    """Classify the MIM units and list the open edges of the active ones."""
     dbu = layout.dbu
-    shapes = kdb.Region(top.begin_shapes_rec(layout.layer(*CAPM))).merged()
-    if shapes.is_empty():
-        raise RingCheckError(f"cell {cell!r} has no MIM unit (no capm shape on {CAPM[0]}/{CAPM[1]})")
     l2n, capm, met3 = _connectivity(layout, top)
-    met3_flat = kdb.Region(top.begin_shapes_rec(layout.layer(*MET3)))
+    met3_flat = _flat(layout, top, MET3)
 
     units = []
     for polygon in shapes.each():
@@ -173,17 +209,80 @@ def check_rings(gds_path: str, cell: str) -> RingReport:
                 line = (f"open edge: active unit at ({_um(x * dbu)}, {_um(y * dbu)}) um, "
                         f"{side} side faces no unit")
                 problems.append(((x, y, order), line))
-    return RingReport(cell, dbu, units, [line for _, line in sorted(problems)])
+    return units, [line for _, line in sorted(problems)]
+
+
+def _holes(ring: kdb.Region) -> list[kdb.Region]:
+    # min coherence splits pieces that only kiss at a corner, so such a ring keeps no hole
+    holes = []
+    for polygon in ring.merged(True, 0).each():
+        for n in range(polygon.holes()):
+            holes.append(kdb.Region(kdb.Polygon(list(polygon.each_point_hole(n)))))
+    return holes
+
+
+def _enclosed(gate: kdb.Region, holes: list[kdb.Region]) -> bool:
+    return any((gate - hole).is_empty() for hole in holes)
+
+
+def _guard_rings(layout: kdb.Layout, top: kdb.Cell, gates: kdb.Region):
+    """Classify the gates and list those outside a closed tap ring of their type."""
+    dbu = layout.dbu
+    nwell = _flat(layout, top, NWELL).merged(True, 0)
+    wells = [kdb.Region(polygon) for polygon in nwell.each()]
+    tap = _flat(layout, top, TAP)
+    ptap_holes = _holes((tap & _flat(layout, top, PSDM)) - nwell)
+    ntap = tap & _flat(layout, top, NSDM)
+    ntap_holes = {}
+
+    transistors, problems = [], []
+    for polygon in gates.each():
+        gate = kdb.Region(polygon)
+        if (gate & nwell).is_empty():
+            kind, ring = "nfet", "p+ tap ring"
+            guarded = _enclosed(gate, ptap_holes)
+        else:
+            # a gate straddling the well edge finds no well and fails
+            kind, ring = "pfet", "n+ tap ring in its n-well"
+            guarded = False
+            for index, well in enumerate(wells):
+                if (gate - well).is_empty():
+                    if index not in ntap_holes:
+                        ntap_holes[index] = _holes(ntap & well)
+                    guarded = _enclosed(gate, ntap_holes[index])
+                    break
+        b = polygon.bbox()
+        transistors.append(Transistor(b, kind, guarded))
+        if not guarded:
+            x, y = (b.left + b.right) / 2, (b.bottom + b.top) / 2
+            line = (f"no guard ring: {kind} gate at ({_um(x * dbu)}, {_um(y * dbu)}) um "
+                    f"is not enclosed by a closed {ring}")
+            problems.append(((x, y), line))
+    return transistors, [line for _, line in sorted(problems)]
+
+
+def check_rings(gds_path: str, cell: str) -> RingReport:
+    """Check the MIM units and the guard rings of the transistors of `cell`."""
+    layout, top = _load(str(gds_path), cell)
+    shapes = _flat(layout, top, CAPM).merged()
+    gates = (_flat(layout, top, POLY) & _flat(layout, top, DIFF)).merged()
+    if shapes.is_empty() and gates.is_empty():
+        raise RingCheckError(f"cell {cell!r} has no MIM unit and no transistor "
+                             f"(no capm shape on {CAPM[0]}/{CAPM[1]}, no poly over diff)")
+
+    units, open_edges = ([], []) if shapes.is_empty() else _mim_units(layout, top, shapes, cell)
+    transistors, unguarded = _guard_rings(layout, top, gates)
+    return RingReport(cell, layout.dbu, units, open_edges, transistors, unguarded)
 
 
 def run(gds: str, cell: str) -> int:
-    """CLI body: print open edges and a verdict line; 0 pass, 1 fail, 2 error."""
+    """CLI body: print open edges, unguarded gates and a verdict line; 0 pass, 1 fail, 2 error."""
     try:
         report = check_rings(gds, cell)
     except RingCheckError as exc:
         print(f"{TAG} ERROR: {exc}")
         return 2
-    for line in report.open_edges:
+    for line in report.open_edges + report.unguarded:
         print(line)
     print(report.summary())
     return 0 if report.passed else 1

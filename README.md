@@ -4,7 +4,7 @@ polnyq sizes and lays out the switched-capacitor front end of a sigma-delta modu
 
 Its first cell is `caparray`, the MIM array of that integrator: C1, C2 and CFB of both sides (10, 10 and 50 units of 9.5 um x 9.5 um per side) in a common-centroid pattern inside a ring of dummy units tied to vss. Every capacitor's centroid lies on the array centre, and the drawing is a mirror image of itself with C1 and C2 exchanged, so C1 and C2 of a side see the same wiring. The plan record (`build/plan/integrator.json`) is the only input of both the netlist writer and the layout compiler, so a unit marked as a dummy in place reaches both views.
 
-The second cell is `ota`, the integrator's fully differential folded cascode with a pfet input pair and its wide-swing bias generator fed from a 10 uA `ibias`. `polnyq size` sizes it together with the capacitors from the device tables in tables/, and the plan record holds every device's fingers, W and L, from which its schematic is written. It has no layout yet, so signoff runs its loop-gain and swing rows on the schematic at all seven corners. doc/sizing.md gives the design and its figures.
+The second cell is `ota`, the integrator's fully differential folded cascode with a pfet input pair and its wide-swing bias generator fed from a 10 uA `ibias`. `polnyq size` sizes it together with the capacitors from the device tables in tables/, and the plan record holds every device's fingers, W and L, from which its schematic is written. Its layout is a stack of interdigitated finger arrays, each row of fingers inside its own cell of a tap-ring ladder, joined by met3 risers that are mirror images about the input pair's axis. signoff extracts it with wire resistance and runs its loop-gain and swing rows on the extracted netlist at all seven corners. doc/sizing.md gives the design and its figures, and doc/layout.md the layout of both cells.
 
 ## Set-up
 
@@ -13,7 +13,7 @@ On a fresh machine with the tools below, from the repository's root:
     make          # makes the venv, then builds the plan, every netlist and GDS into build/
     make test     # the tests
 
-`make signoff` runs the sign-off. `.ci/run` does all three as CI does.
+`make signoff` runs the sign-off. `.ci/run` does all three as CI does. `make pictures` renders each cell's GDS into doc/ (`caparray.png`, `ota.png`).
 
 ## Tools
 
@@ -28,7 +28,7 @@ The Python packages are numpy, scipy, sympy, jinja2, klayout (for `klayout.db`),
 | `polnyq plan SPEC` | writes the plan record |
 | `polnyq netlist PLAN` | writes each cell's subcircuit into build/netlist |
 | `polnyq layout PLAN` | writes each cell's GDS into build/gds |
-| `polnyq check-rings GDS CELL` | fails when an active MIM unit has an edge that faces neither a dummy nor another active unit |
+| `polnyq check-rings GDS CELL` | fails when an active MIM unit has an edge that faces neither a dummy nor another active unit, or when a transistor lies outside a closed tap ring of its type (p+ for an nfet, n+ in the gate's own n-well for a pfet) |
 | `polnyq caps EXTRACTED` | port capacitances of the extracted `caparray` (ngspice AC) against the hand calculation |
 | `polnyq loop SPEC` | the loop model: NTF and STF, SQNR against OSR, states and the largest stable input, with its checks; `--csv` prints the table, `--bench` the simulator's speed, `--against pydsm` adds pydsm's SQNR, or its speed beside ours with `--bench` |
 | `polnyq size SPEC` | the folded-cascode OTA and its bias generator, then Cs and CFB from kT/C with the OTA's noise, each value with its equation, the figures at every corner and the W/2 case; fails naming the row and corner of a miss; `--noise` compares kT/C with ngspice .noise |
@@ -46,5 +46,5 @@ The Python packages are numpy, scipy, sympy, jinja2, klayout (for `klayout.db`),
 | netlists/ | committed generated SPICE of each cell (`caparray`, `ota`), held equal to the rebuilt one |
 | benches/ | ngspice testbenches that signoff runs (loopgain, swing) and their post script |
 | tests/ | pytest; cases/ for own inputs, faults/ for planted-fault patches |
-| doc/ | design notes (loop, sizing) and the review table |
+| doc/ | design notes (loop, sizing, layout), the cells' pictures and the review table |
 | studies/ | short decks that check a case of the plan, with their results |
