@@ -62,6 +62,16 @@ Loop figures per corner, predicted by `polnyq size`, on the schematic (`signoff 
 | ff_3v0 | 76.5 / 76.9 / 76.9 | 79.6 / 77.6 / 58.1 | 78.8 / 81.8 / 81.6 |
 | ff_3v6 | 77.6 / 78.1 / 78.0 | 81.5 / 79.7 / 59.6 | 78.5 / 81.6 / 81.3 |
 
+Swing per corner, predicted, on the schematic and on the extracted netlist (the same runs; the schematic figures are those of the fine 0.05 V sweep before it was coarsened, from the OTA sizing's closing runs):
+
+| corner | tt | tt_3v0 | tt_3v6 | ss_3v0 | ss_3v6 | ff_3v0 | ff_3v6 |
+|---|---|---|---|---|---|---|---|
+| predicted (V) | 3.11 | 3.01 | 3.12 | 2.76 | 2.85 | 3.31 | 3.44 |
+| schematic (V) | 3.12 | 3.02 | 3.13 | 2.79 | 2.88 | 3.29 | 3.42 |
+| extracted (V) | 3.10 | 2.98 | 3.11 | 2.78 | 2.85 | 3.26 | 3.38 |
+
+The swing bench steps the output by 0.2 V, because on the extracted netlist every point solves its operating point from scratch (ngspice runs in its HSPICE-compatible mode under signoff, and there a DC sweep did not carry one point's solution to the next on this netlist). On the schematic at tt_3v0 the 0.2 V steps read 2.988 V against 3.014 V with 0.05 V steps.
+
 The predicted UGF is the sizing's closed-loop bandwidth, which leaves out the extracted wiring. Extraction takes a quarter off the unity-gain frequency at every corner. The extracted caparray adds about 0.6 pF of top-plate wiring to each summing node, which lowers the feedback factor, and each OTA output carries 0.45 pF of wiring. The DC gain and the phase margin hardly move.
 
 The bench's `loop_gain_db` at 100 Hz reads about 59 dB on the extracted OTA, against 73 dB on the schematic. The extracted cell couples each output to the opposite input by about 9.5 fF (inn to outp, inp to outn), which closes a loop of its own gain (about 4.5 at DC) inside the cell, and the Tian probe at the cell's pins does not break it. With those two capacitors taken out of the tt netlist the probe read 77.9 dB, while UGF (48.98 MHz) and PM (81.9 deg) moved by under 0.3%. No row uses `loop_gain_db`.
