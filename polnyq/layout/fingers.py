@@ -202,27 +202,30 @@ def snap(value):
     return rules.GRID * math.floor(value / rules.GRID)
 
 
+def centres(low, high, size, pitch, margin):
+    """Centres of squares of one size and pitch, centred in low..high and margin inside it, on the grid."""
+    count = int((high - low - 2 * margin - size - 2 * rules.GRID) // pitch) + 1
+    start = snap((low + high - (count - 1) * pitch) / 2)
+    return [start + k * pitch for k in range(max(count, 0))]
+
+
+def square(pen, layer, size, x, y):
+    pen.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
 def column(pen, layer, size, pitch, x, bottom, top, margin):
-    """Squares of one size centred on x, filling bottom..top less margin at each end."""
-    count = int((top - bottom - 2 * margin - size - 2 * rules.GRID) // pitch) + 1
-    if count < 1:
-        return 0
-    start = snap((bottom + top - (count - 1) * pitch) / 2)
-    for k in range(count):
-        y = start + k * pitch
-        pen.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-    return count
+    """Squares centred on x, filling bottom..top less margin at each end."""
+    found = centres(bottom, top, size, pitch, margin)
+    for y in found:
+        square(pen, layer, size, x, y)
+    return len(found)
 
 
 def line(pen, layer, size, pitch, y, left, right, margin):
-    count = int((right - left - 2 * margin - size - 2 * rules.GRID) // pitch) + 1
-    if count < 1:
-        return 0
-    start = snap((left + right - (count - 1) * pitch) / 2)
-    for k in range(count):
-        x = start + k * pitch
-        pen.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-    return count
+    found = centres(left, right, size, pitch, margin)
+    for x in found:
+        square(pen, layer, size, x, y)
+    return len(found)
 
 
 def draw(canvas, array, dy=0):

@@ -184,16 +184,13 @@ def riser(canvas, net, a, b, features, port, bottom, top):
 
 
 def via_block(canvas, layer, size, pitch, left, bottom, right, top, margin_x, margin_y):
-    columns = int((right - left - 2 * margin_x - size - 2 * rules.GRID) // pitch) + 1
-    rows = int((top - bottom - 2 * margin_y - size - 2 * rules.GRID) // pitch) + 1
-    if columns < 1 or rows < 1:
+    xs = fingers.centres(left, right, size, pitch, margin_x)
+    ys = fingers.centres(bottom, top, size, pitch, margin_y)
+    if not xs or not ys:
         raise ValueError(f"no room for a via in {left, bottom, right, top}")
-    x0 = fingers.snap((left + right - (columns - 1) * pitch) / 2)
-    y0 = fingers.snap((bottom + top - (rows - 1) * pitch) / 2)
-    for i in range(columns):
-        for j in range(rows):
-            x, y = x0 + i * pitch, y0 + j * pitch
-            canvas.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    for x in xs:
+        for y in ys:
+            fingers.square(canvas, layer, size, x, y)
 
 
 def tie(canvas, a, y0, b, y1):
