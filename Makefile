@@ -51,7 +51,7 @@ tables: venv
 	$(PYTHON) -m polnyq tables -o tables
 
 test: all
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rx tests
 
 signoff: all
 	signoff run signoff/integrator.toml

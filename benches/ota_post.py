@@ -273,40 +273,90 @@ def loopgain(folder):
 
 # swing
 
-def swing_points(text, path):
-    """(setpoint, vod, gain) of every sweep point, in order."""
-    points = []
-    for match in re.finditer(r"(?m)^swing_point\b(.*)$", text):
-        words = match[1].split()
-        if len(words) != 4 or not all(re.fullmatch(NUMBER, word) for word in words):
-            raise PostError(f"{path}: swing_point line is not an index and three numbers: {match[0].strip()!r}")
-        if int(float(words[0])) != len(points):
-            raise PostError(f"{path}: swing_point {words[0]} where {len(points)} was due")
-        points.append(tuple(float(word) for word in words[1:]))
-    count = re.findall(r"(?m)^swing_points\s+(\S+)\s*$", text)
+# ngspice prints one of these for every gmin or source stepping it starts, and the ramp may need one, for its first point
+STEPPING = re.compile(r"(?m)^.*\bStarting (?:\w+ )?(?:gmin|source) stepping\b")
+STEPPING_LIMIT = 1
+RAMP_HEADER = ["time", "vod", "vid", "setpoint"]
+
+
+def stepping_notices(text):
+    return len(STEPPING.findall(text))
+
+
+def ramp_rows(path, log_text, log):
+    """(time, vod, vid, setpoint) of every row that the deck wrote, checked against the count it printed."""
+    count = re.findall(r"(?m)^swing_rows\s+(\S+)\s*$", log_text)
     if len(count) != 1 or not re.fullmatch(NUMBER, count[0]):
-        raise PostError(f"{path}: no swing_points line with the number of points")
-    if len(points) != int(float(count[0])) or len(points) < 3:
-        raise PostError(f"{path}: {len(points)} swing_point lines of {count[0]}")
-    if any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
-        raise PostError(f"{path}: swing setpoints do not rise")
-    if any(gain <= 0 for _, _, gain in points):
-        raise PostError(f"{path}: a swing point has no gain")
+        raise PostError(f"{log}: no swing_rows line with the number of rows")
+    lines = read(path).splitlines()
+    header = lines[0].split() if lines else []
+    if header != RAMP_HEADER:
+        raise PostError(f"{path}: header is not {' '.join(RAMP_HEADER)}: {' '.join(header)!r}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if len(words) != len(RAMP_HEADER) or not all(re.fullmatch(NUMBER, word) for word in words):
+            raise PostError(f"{path}: line {number} is not {len(RAMP_HEADER)} numbers: {line.strip()!r}")
+        rows.append(tuple(float(word) for word in words))
+    if len(rows) != int(float(count[0])):
+        raise PostError(f"{path}: {len(rows)} rows where the deck wrote {count[0]}")
+    if len(rows) < 3:
+        raise PostError(f"{path}: {len(rows)} rows, too few for a ramp")
+    return rows
+
+
+def rising_leg(rows, path="the ramp"):
+    """The rows from the least setpoint to the greatest, which must rise at every row."""
+    least = min(range(len(rows)), key=lambda k: rows[k][3])
+    greatest = max(range(len(rows)), key=lambda k: rows[k][3])
+    if greatest - least < 2:
+        raise PostError(f"{path}: the setpoint does not rise from its least value (row {least + 2}) "
+                        f"to its greatest (row {greatest + 2}) over more than one step")
+    leg = rows[least:greatest + 1]
+    for number, (earlier, later) in enumerate(zip(leg, leg[1:]), least + 3):
+        if later[3] <= earlier[3]:
+            raise PostError(f"{path}: the setpoint does not rise at line {number} "
+                            f"({earlier[3]:g} V, then {later[3]:g} V), so the rising leg is not monotonic")
+    return leg
+
+
+def incremental_gains(leg, path="the ramp"):
+    """(vod, gain) at the middle of every step of the leg, the gain being the step's dvod / dvid."""
+    points = []
+    for (_, vod0, vid0, _), (_, vod1, vid1, _) in zip(leg, leg[1:]):
+        if vid1 == vid0:
+            raise PostError(f"{path}: vid does not move between vod {vod0:.6g} V and {vod1:.6g} V")
+        points.append(((vod0 + vod1) / 2, (vod1 - vod0) / (vid1 - vid0)))
     return points
 
 
-def swing_edges(points, path="the sweep"):
-    """Differential outputs where the gain leaves the 6 dB band around its value at zero, and whether each is the sweep's edge."""
-    zero = min(range(len(points)), key=lambda k: abs(points[k][0]))
-    if abs(points[zero][0]) > 1e-9:
-        raise PostError(f"{path}: the sweep has no point at zero output (nearest setpoint {points[zero][0]:g} V)")
-    reference = 20 * math.log10(points[zero][2])
+def swing_edges(points, path="the ramp"):
+    """Reference gain in dB at zero output, and the differential outputs where the gain leaves the 6 dB band
+    around it, each with whether it is the end of the data."""
+    if not points:
+        raise PostError(f"{path}: no gain points")
+    if not any(vod < 0 for vod, _ in points) or not any(vod > 0 for vod, _ in points):
+        raise PostError(f"{path}: the gain points do not cross zero output (vod from {points[0][0]:g} V to {points[-1][0]:g} V)")
+    above = next(k for k, (vod, _) in enumerate(points) if vod > 0)
+    (vod0, gain0), (vod1, gain1) = points[above - 1], points[above]
+    if gain0 <= 0 or (gain1 <= 0 and vod0 != 0):
+        raise PostError(f"{path}: no positive gain at zero output (vod {vod0:.6g} V and {vod1:.6g} V)")
+    if vod0 == 0:
+        zero = above - 1
+    else:
+        level = math.log10(gain0) + (0 - vod0) / (vod1 - vod0) * (math.log10(gain1) - math.log10(gain0))
+        points = [*points[:above], (0.0, 10 ** level), *points[above:]]
+        zero = above
+    reference = 20 * math.log10(points[zero][1])
+
     edges = []
     for step in (-1, 1):
         k, edge = zero, None
         while 0 <= k + step < len(points):
-            _, vod0, gain0 = points[k]
-            _, vod1, gain1 = points[k + step]
+            vod0, gain0 = points[k]
+            vod1, gain1 = points[k + step]
+            if gain1 <= 0:
+                raise PostError(f"{path}: the gain at vod {vod1:.6g} V is {gain1:.6g}, inside the {SWING_DROP_DB:g} dB band")
             level1 = 20 * math.log10(gain1) - reference
             if abs(level1) > SWING_DROP_DB:
                 level0 = 20 * math.log10(gain0) - reference
@@ -314,18 +364,31 @@ def swing_edges(points, path="the sweep"):
                 edge = (vod0 + (bound - level0) / (level1 - level0) * (vod1 - vod0), False)
                 break
             k += step
-        edges.append(edge or (points[k][1], True))
+        edges.append(edge or (points[k][0], True))
     return reference, edges
 
 
 def swing(folder):
-    _, failures, lines = check_operating_point(folder, "swing")
     log = folder / "run.log"
-    reference, ((low, low_edge), (high, high_edge)) = swing_edges(swing_points(read(log), log), log)
+    text = read(log)
+    notices = stepping_notices(text)
+    noun = "notice" if notices == 1 else "notices"
+    if notices > STEPPING_LIMIT:
+        raise PostError(f"{log}: {notices} gmin- or source-stepping {noun}, more than {STEPPING_LIMIT}, "
+                        "so some point of the ramp was solved from scratch")
+    _, failures, lines = check_operating_point(folder, "swing")
+    lines.append(f"swing: {notices} gmin- or source-stepping {noun} in run.log")
+
+    data = folder / "swing.data"
+    rows = ramp_rows(data, text, log)
+    if abs(rows[-1][3]) > 1e-9:
+        raise PostError(f"{data}: the last row is at setpoint {rows[-1][3]:g} V, so the operating point "
+                        "printed there is not the one at zero output")
+    reference, ((low, low_edge), (high, high_edge)) = swing_edges(incremental_gains(rising_leg(rows, data), data), data)
     lines.append(f"swing: gain at zero output {reference:.3f} dB, band from {low:.4f} V to {high:.4f} V")
     for vod, at_edge, side in ((low, low_edge, "negative"), (high, high_edge, "positive")):
         if at_edge:
-            lines.append(f"swing: the gain stays within {SWING_DROP_DB:g} dB up to the sweep's {side} end, so that end ({vod:.4f} V) bounds the swing")
+            lines.append(f"swing: the gain stays within {SWING_DROP_DB:g} dB up to the ramp's {side} end, so that end ({vod:.4f} V) bounds the swing")
     swing_pp = high - low
     if failures:
         lines += [f"swing: operating point check FAILED: {failure}" for failure in failures]

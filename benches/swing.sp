@@ -43,50 +43,44 @@ ccmn outn cmc {ccm}
 bcmfb cmc 0 v = v(cmref) + (v(outp) + v(outn))/2 - v(cm)
 
 * DC servo of the summing nodes
-* The inductors close the servo at DC only; above a few hertz the capacitors alone close the loop.
+* The servo drives the summing nodes through 1 ohm, which carries no DC current, so at every point of a
+* slow ramp it holds vod at target A / (1 + A). A 0 V source in place of the resistor kept dynamic gmin
+* stepping from converging on the extracted OTA, and source stepping then took two minutes.
 * xp is the OTA's inn, so a rising vod raises xp to keep the feedback negative.
-vtarget target 0 dc 0
+vtarget target 0 pwl(0 0 0.25 -2.4 2.25 2.4 2.5 0)
 bservop servop 0 v = v(cmx) + (v(outp) - v(outn) - v(target))/2
 bservon servon 0 v = v(cmx) - (v(outp) - v(outn) - v(target))/2
-lservop xp servop 1e9
-lservon xn servon 1e9
+rservop xp servop 1
+rservon xn servon 1
 
 .control
-* f_low lies far above the servo's L-C resonance (about 1.4 Hz) and far below the OTA's first pole.
-let f_low = 100
-* Each point solves its operating point from scratch, about 7 s on the extracted netlist, so the
-* sweep is coarse: 0.2 V steps to +-2.4 V, with the 6 dB edges interpolated between points.
-let sweep_step = 0.2
-let half_points = 12
+* The target runs down to -2.4 V, up to +2.4 V and back to zero. Each point starts from the one before,
+* so only the first operating point is solved from scratch, and the figures come from the rising leg.
+* The ramp is quasi-static: on the rising leg (2.4 V/s) the capacitors draw tens of picoamperes.
+* The rising leg takes 12.5 mV a step. At 50 mV the error that Newton leaves within the default
+* tolerances raised the gain just outside the band by up to 0.6 dB and the swing by 0.4%, and
+* reltol = 1e-6 in its place slowed the extracted run from under a minute to over ten.
+* Gear integration, because trapezoidal steps this long ring from point to point.
+option method=gear
+tran 5.20833333m 2.5 0 5.20833333m
 
-* operating point at zero output
-op
-let vocm = (v(outp) + v(outn))/2
-let vcm_ref = v(cm)
-let vcmx_ref = v(cmx)
-let sum_p = v(xp)
-let sum_n = v(xn)
+set wr_singlescale
+set wr_vecnames
+let vod = v(outp) - v(outn)
+let vid = v(xn) - v(xp)
+let setpoint = v(target)
+wrdata swing.data vod vid setpoint
+let rows = length(time)
+echo swing_rows $&rows
+
+* operating point at the last point, back at zero output
+let last = rows - 1
+let vocm = (v(outp)[last] + v(outn)[last])/2
+let vcm_ref = v(cm)[last]
+let vcmx_ref = v(cmx)[last]
+let sum_p = v(xp)[last]
+let sum_n = v(xn)[last]
 print vocm vcm_ref vcmx_ref sum_p sum_n
 show m : vgs vds vdsat
-destroy all
-
-* sweep of the servo's target, one AC point each
-alter vrefp acmag = 0.5
-alter vrefn acmag = 0.5
-alter vrefn acphase = 180
-let points = 2 * half_points + 1
-let k = 0
-while k < points
-  let setpoint = (k - half_points) * sweep_step
-  alter vtarget dc = $&setpoint
-  * The AC run solves its own operating point, where the servo holds vod at setpoint A / (1 + A),
-  * so the setpoint stands for vod to within 1/A and no separate op is run.
-  ac lin 1 $&f_low $&f_low
-  let gain = mag(v(outp) - v(outn)) / mag(v(xn) - v(xp))
-  echo swing_point $&k $&setpoint $&setpoint $&gain
-  destroy all
-  let k = k + 1
-end
-echo swing_points $&points
 .endc
 .end

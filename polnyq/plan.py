@@ -4,8 +4,9 @@ import dataclasses
 import json
 from pathlib import Path
 
-from polnyq import spec as specs
-from polnyq.layout import rules
+from polnyq import devices, spec as specs
+from polnyq.layout import ota as ota_layout, rules
+from polnyq.sizing import ota
 
 SIDES = ("p", "n")
 RING = "ring"
@@ -13,11 +14,6 @@ RING = "ring"
 # rough unit pitch beyond the capm, used only to pick the array's aspect ratio
 PITCH_EXTRA_X_UM = 2.0
 PITCH_EXTRA_Y_UM = 7.0
-
-
-def unit_capacitance(width_um, length_um):
-    """Kit model at the nominal corner: C = Ca (W + dW)(L + dW)."""
-    return rules.MIM_AREA_F_PER_UM2 * (width_um + rules.MIM_GROWTH_UM) * (length_um + rules.MIM_GROWTH_UM)
 
 
 def on_grid(where, record, keys=("w_um", "l_um")):
@@ -172,7 +168,7 @@ def build_caparray(spec):
                 "top": f"{name}_top",
                 "bottom": f"{name}_bot",
             }
-    unit_ff = unit_capacitance(spec.unit_w_um, spec.unit_l_um) * 1e15
+    unit_ff = rules.mim_capacitance(spec.unit_w_um, spec.unit_l_um) * 1e15
     return {
         "cell": "caparray",
         "unit": on_grid("caparray unit", {"w_um": spec.unit_w_um, "l_um": spec.unit_l_um, "c_ff": round(unit_ff, 3),
@@ -194,14 +190,10 @@ KIT_MODELS = {"nfet_g5v0d10v5": "sky130_fd_pr__nfet_g5v0d10v5", "pfet_g5v0d10v5"
 
 def build_ota(spec):
     """Devices of the OTA from its sizing, with the bench's network and the figures that the sizing predicts."""
-    from polnyq import devices
-    from polnyq.layout import ota as ota_layout
-    from polnyq.sizing import ota
-
     sizing = ota.size(spec)
     t = sizing.topology
     nominal = sizing.figure(ota.NOMINAL)
-    unit = unit_capacitance(spec.unit_w_um, spec.unit_l_um)
+    unit = rules.mim_capacitance(spec.unit_w_um, spec.unit_l_um)
     predicted = {}
     for item in sizing.figures:
         op = item.op

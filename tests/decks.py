@@ -14,10 +14,10 @@ CAPARRAY = ROOT / "build" / "netlist" / "caparray.spice"
 TIMEOUT_S = 900
 
 
-def deck(bench, corner="tt", keep=lambda line: True):
+def deck(bench, corner="tt", keep=lambda line: True, source=None):
     """The bench at a sign-off corner, with the kit's models and the cells' schematics in place of signoff's."""
     found = devices.corner_named(corner)
-    lines = (BENCHES / f"{bench}.sp").read_text().split("\n")
+    lines = Path(source or BENCHES / f"{bench}.sp").read_text().split("\n")
     head = [f"* {bench} at {corner}, {found.vdd:g} V, {found.temp:g} C",
             f".lib {ngspice.model_library(devices.DeviceError)} {found.process}", f".temp {found.temp:g}",
             f".include {OTA}", f".include {CAPARRAY}"]

@@ -369,7 +369,8 @@ def test_no_dummy_prints_no_line():
 @pytest.mark.parametrize("bench", ["loopgain", "swing"])
 def test_post_counts_the_dummies(tmp_path, bench):
     devices = [DUMMY, *GOOD_DEVICES, DUMMY]
-    folder = fake_run(tmp_path, op_text() + show_block(devices) + sweep_text(sweep(lambda v: 1e3)), transistors=4)
+    folder = fake_ramp(tmp_path, ramp(lambda vod: 1e3), log=op_text() + show_block(devices))
+    fake_run(folder, (folder / "run.log").read_text(), transistors=4)
     write_loop_data(folder, single_pole(1e3, 1e4, [100 * 10 ** (k / 20) for k in range(200)]), 2e3)
     done = run_post(bench, folder)
     assert done.returncode == 0, done.stderr
@@ -468,18 +469,45 @@ def test_missing_run_folder_fails(tmp_path):
 
 # swing
 
-def sweep_text(points):
-    lines = [f"swing_point {k} {setpoint:g} {vod:.6g} {gain:.6g}" for k, (setpoint, vod, gain) in enumerate(points)]
-    return "\n".join(lines + [f"swing_points {len(points)}"]) + "\n"
+DYNAMIC = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+RAMP_END = 2.4
 
 
-def sweep(gain_of, half_points=40, step=0.05):
-    return [(k * step, k * step, gain_of(k * step)) for k in range(-half_points, half_points + 1)]
+def ramp(gain_of, step=0.05, end=RAMP_END, levels=None):
+    """Rows of time, vod, vid and setpoint of a ramp from zero down to -end, up to +end and back to zero,
+    with dvod / dvid = gain_of(vod) at the middle of every step."""
+    count = round(end / step)
+    if levels is None:
+        levels = [-k for k in range(count + 1)] + [k - count for k in range(1, 2 * count + 1)] + [count - k for k in range(1, count + 1)]
+    rows, vid = [], 0.0
+    for k, level in enumerate(levels):
+        vod = level * step
+        if k:
+            previous = rows[-1][1]
+            vid += (vod - previous) / gain_of((vod + previous) / 2)
+        rows.append((0.01 * k, vod, vid, vod + vid))
+    return rows
+
+
+def ramp_text(rows):
+    return " time vod vid setpoint\n" + "".join(" ".join(f"{value:.12e}" for value in row) + "\n" for row in rows)
+
+
+def fake_ramp(folder, rows, log=None, notices=DYNAMIC, written=None):
+    text = (op_text() + show_block(GOOD_DEVICES) if log is None else log) + notices
+    folder = fake_run(folder, text + f"swing_rows {len(rows) if written is None else written}\n")
+    (folder / "swing.data").write_text(ramp_text(rows))
+    return folder
+
+
+def quartic(knee):
+    # 6 dB down where (vod / knee)^4 = 10^0.3 - 1
+    return lambda vod: 1e3 / (1 + (vod / knee) ** 4)
 
 
 def test_swing_edges_interpolate():
-    # gain falls as 1000 / (1 + (vod/1.2)^4): 6 dB down where (vod/1.2)^4 = 10^0.3 - 1
-    _, ((low, low_edge), (high, high_edge)) = post.swing_edges(sweep(lambda v: 1e3 / (1 + (v / 1.2) ** 4), step=0.01, half_points=200))
+    points = [(k / 100, quartic(1.2)(k / 100)) for k in range(-200, 201)]
+    _, ((low, low_edge), (high, high_edge)) = post.swing_edges(points)
     expected = 1.2 * (10 ** 0.3 - 1) ** 0.25
     assert (low, high) == (pytest.approx(-expected, abs=2e-3), pytest.approx(expected, abs=2e-3))
     assert not low_edge and not high_edge
@@ -487,47 +515,193 @@ def test_swing_edges_interpolate():
 
 @pytest.mark.parametrize("knee_low, knee_high", [(0.8, 1.4), (1.4, 0.8)])
 def test_swing_edges_asymmetric_in_both_orders(knee_low, knee_high):
-    points = sweep(lambda v: 1e3 / (1 + (v / (knee_high if v > 0 else knee_low)) ** 6))
+    points = [(k / 20, 1e3 / (1 + (k / 20 / (knee_high if k > 0 else knee_low)) ** 6)) for k in range(-40, 41)]
     _, ((low, _), (high, _)) = post.swing_edges(points)
     assert -low == pytest.approx(knee_low * (10 ** 0.3 - 1) ** (1 / 6), abs=0.02)
     assert high == pytest.approx(knee_high * (10 ** 0.3 - 1) ** (1 / 6), abs=0.02)
 
 
 def test_swing_just_past_6_db():
-    points = [(-1.0, -1.0, 499.0), (0.0, 0.0, 1000.0), (1.0, 1.0, 502.0)]
-    _, ((low, low_edge), (high, high_edge)) = post.swing_edges(points)
+    _, ((low, low_edge), (high, high_edge)) = post.swing_edges([(-1.0, 499.0), (0.0, 1000.0), (1.0, 502.0)])
     assert not low_edge and low == pytest.approx(-0.99, abs=0.02)
     assert high_edge and high == 1.0
 
 
 def test_swing_rise_of_more_than_6_db_ends_the_band():
-    _, ((low, low_edge), (high, high_edge)) = post.swing_edges([(-1.0, -1.0, 1000.0), (0.0, 0.0, 1000.0), (1.0, 1.0, 3000.0)])
+    _, ((low, low_edge), (high, high_edge)) = post.swing_edges([(-1.0, 1000.0), (0.0, 1000.0), (1.0, 3000.0)])
     assert low_edge and not high_edge and 0 < high < 1
 
 
-def test_swing_never_falling_reports_the_sweep_edge(tmp_path):
-    folder = fake_run(tmp_path, op_text() + show_block(GOOD_DEVICES) + sweep_text(sweep(lambda v: 1e3)))
-    done = run_post("swing", folder)
+@pytest.mark.parametrize("points", [[(-0.25, 1e3), (0.75, 4e3)], [(-0.75, 4e3), (0.25, 1e3)]])
+def test_gain_at_zero_output_interpolates_between_points(points):
+    # a quarter of the way from the 1000 point to the 4000 point, linear in dB
+    reference, _ = post.swing_edges(points)
+    assert reference == pytest.approx(60 + 20 * math.log10(4) / 4, abs=1e-9)
+
+
+def test_gain_past_the_band_may_be_negative():
+    _, ((low, _), _) = post.swing_edges([(-2.0, -5.0), (-1.0, 100.0), (0.0, 1000.0), (1.0, 1000.0)])
+    assert -1 < low < 0
+
+
+@pytest.mark.parametrize("points, message", [
+    ([(-2.0, 100.0), (-1.0, -5.0), (0.0, 1000.0), (1.0, 1000.0)], "the gain at vod -1 V is -5, inside the 6 dB band"),
+    ([(-1.0, 1000.0), (0.0, 1000.0), (0.5, 0.0), (1.0, 1000.0)], "the gain at vod 0.5 V is 0, inside the 6 dB band"),
+    ([(-1.0, 1000.0), (0.0, 0.0), (1.0, 1000.0)], "no positive gain at zero output"),
+    ([(-1.0, -1000.0), (1.0, 1000.0)], "no positive gain at zero output"),
+    ([(0.1, 1000.0), (0.2, 1000.0)], "do not cross zero output"),
+    ([(-0.2, 1000.0), (-0.1, 1000.0), (0.0, 1000.0)], "do not cross zero output"),
+    ([], "no gain points"),
+])
+def test_swing_edges_that_cannot_be_found_fail(points, message):
+    with pytest.raises(post.PostError, match=f"swing.data: .*{message}"):
+        post.swing_edges(points, "swing.data")
+
+
+def test_ramp_figure_from_files(tmp_path):
+    done = run_post("swing", fake_ramp(tmp_path, ramp(quartic(1.2), step=0.0125)))
     assert done.returncode == 0, done.stderr
-    assert printed(done.stdout)["vout_pp_diff"] == pytest.approx(4.0)
+    assert "FAILED" not in done.stdout
+    assert "swing: 1 gmin- or source-stepping notice in run.log" in done.stdout.splitlines()
+    assert "swing: gain at zero output 60.000 dB" in done.stdout
+    assert printed(done.stdout)["vout_pp_diff"] == pytest.approx(2 * 1.2 * (10 ** 0.3 - 1) ** 0.25, abs=2e-3)
+
+
+def test_ramp_never_falling_reports_the_ramp_ends(tmp_path):
+    done = run_post("swing", fake_ramp(tmp_path, ramp(lambda vod: 1e3)))
+    assert done.returncode == 0, done.stderr
+    # the gain points sit at the middles of the steps, so the outermost is half a step inside each end
+    assert printed(done.stdout)["vout_pp_diff"] == pytest.approx(2 * RAMP_END - 0.05)
     assert done.stdout.count("bounds the swing") == 2
 
 
-def test_swing_failed_check_prints_zero(tmp_path):
-    folder = fake_run(tmp_path, op_text(sum_n=1.2) + show_block(GOOD_DEVICES) + sweep_text(sweep(lambda v: 1e3)))
-    done = run_post("swing", folder)
+def test_ramp_failed_check_prints_zero(tmp_path):
+    done = run_post("swing", fake_ramp(tmp_path, ramp(lambda vod: 1e3), log=op_text(sum_n=0.9) + show_block(GOOD_DEVICES)))
+    assert done.returncode == 0, done.stderr
     assert "operating point check FAILED: summing node xn" in done.stdout
     assert printed(done.stdout)["vout_pp_diff"] == 0
 
 
-@pytest.mark.parametrize("damage, message", [
-    (lambda text: text.replace("swing_point 3 ", "swing_point 4 ", 1), "swing_point 4 where 3 was due"),
-    (lambda text: text.replace("swing_points 81", "swing_points 82"), "81 swing_point lines of 82"),
-    (lambda text: text.replace("swing_points 81\n", ""), "no swing_points line"),
-    (lambda text: re.sub(r"(?m)^(swing_point 7 \S+ \S+) \S+$", r"\1 nan", text), "not an index and three numbers"),
-    (lambda text: re.sub(r"(?m)^swing_point 40 .*$", "swing_point 40 0.01 0 1000", text), "no point at zero output"),
+def notice(aid):
+    return f"Note: Starting {aid} stepping\n"
+
+
+@pytest.mark.parametrize("notices, count", [
+    ("", 0),
+    (DYNAMIC, 1),
+    (notice("true gmin"), 1),
+    (notice("source"), 1),
+    (DYNAMIC * 2, 2),
+    (DYNAMIC + notice("true gmin"), 2),
+    (DYNAMIC + notice("spice3 gmin"), 2),
+    (notice("gmin") + DYNAMIC, 2),
+    (DYNAMIC + notice("source"), 2),
+    # one operating point that needed every aid, as the extracted OTA did with 0 V servo sources
+    ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+     "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+     "Note: Starting source stepping\nNote: Source stepping completed\n", 3),
 ])
-def test_garbled_sweep_fails(tmp_path, damage, message):
-    folder = fake_run(tmp_path, op_text() + show_block(GOOD_DEVICES) + damage(sweep_text(sweep(lambda v: 1e3))))
+def test_stepping_notice_limit(tmp_path, notices, count):
+    done = run_post("swing", fake_ramp(tmp_path, ramp(lambda vod: 1e3), notices=notices))
+    noun = "notice" if count == 1 else "notices"
+    if count <= 1:
+        assert done.returncode == 0, done.stderr
+        assert f"swing: {count} gmin- or source-stepping {noun} in run.log" in done.stdout.splitlines()
+    else:
+        assert done.returncode == 1 and not printed(done.stdout)
+        assert f"run.log: {count} gmin- or source-stepping {noun}, more than 1" in done.stderr, done.stderr
+
+
+def swap_rows(rows, first, second):
+    rows = list(rows)
+    rows[first], rows[second] = rows[second], rows[first]
+    return rows
+
+
+def still_vid(rows, k):
+    rows = list(rows)
+    time, vod, _, setpoint = rows[k]
+    rows[k] = (time, vod, rows[k - 1][2], setpoint)
+    return rows
+
+
+def offset(rows, shift):
+    # vod and vid moved apart, so the setpoint still crosses zero and vod never does
+    return [(time, vod + shift, vid - shift, setpoint) for time, vod, vid, setpoint in rows]
+
+
+FLAT = ramp(lambda vod: 1e3)
+HALF = round(RAMP_END / 0.05)
+
+
+@pytest.mark.parametrize("levels, passes", [
+    # a second, deeper dip before the rising leg: the leg starts at the deeper one
+    ([0, -20, -10, -HALF, *range(-HALF + 1, HALF + 1), 0], True),
+    # the deeper dip first, so the leg from it takes in the second dip and does not rise throughout
+    ([0, -HALF, -10, -20, *range(-19, HALF + 1), 0], False),
+    # a lower second peak after the rising leg: the leg ends at the higher first one
+    ([0, *range(-1, -HALF - 1, -1), *range(-HALF + 1, HALF + 1), 10, 20, 0], True),
+    # the lower peak first, so the leg to the higher one takes in the fall between them
+    ([0, *range(-1, -HALF - 1, -1), *range(-HALF + 1, 21), 10, *range(11, HALF + 1), 0], False),
+])
+def test_rising_leg_between_the_least_and_greatest_setpoints_in_both_orders(tmp_path, levels, passes):
+    done = run_post("swing", fake_ramp(tmp_path, ramp(lambda vod: 1e3, levels=levels)))
+    if passes:
+        assert done.returncode == 0, done.stderr
+        assert printed(done.stdout)["vout_pp_diff"] == pytest.approx(2 * RAMP_END - 0.05)
+    else:
+        assert done.returncode == 1 and "the setpoint does not rise at line" in done.stderr, done.stderr
+
+
+@pytest.mark.parametrize("rows, written, message", [
+    (FLAT, len(FLAT) + 1, f"swing.data: {len(FLAT)} rows where the deck wrote {len(FLAT) + 1}"),
+    (FLAT[:2], None, "swing.data: 2 rows, too few for a ramp"),
+    ([], None, "swing.data: 0 rows, too few for a ramp"),
+    (FLAT[:-1], None, "swing.data: the last row is at setpoint 0.05005 V"),
+    (swap_rows(FLAT, 60, 61), None, "swing.data: the setpoint does not rise at line 63"),
+    (ramp(lambda vod: 1e3, levels=[0, *range(1, HALF + 1), *range(HALF - 1, -HALF - 1, -1), *range(-HALF + 1, 1)]), None,
+     "swing.data: the setpoint does not rise from its least value"),
+    (offset(FLAT, 3.0), None, "swing.data: the gain points do not cross zero output"),
+    (still_vid(FLAT, 70), None, "swing.data: vid does not move between vod"),
+])
+def test_garbled_ramp_fails(tmp_path, rows, written, message):
+    done = run_post("swing", fake_ramp(tmp_path, rows, written=written))
+    assert done.returncode == 1 and message in done.stderr, done.stderr
+    assert not printed(done.stdout)
+
+
+def drop_last_word(text, line):
+    lines = text.split("\n")
+    lines[line] = lines[line].rsplit(" ", 1)[0]
+    return "\n".join(lines)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text.replace(" setpoint\n", " target\n", 1), "swing.data: header is not time vod vid setpoint"),
+    (lambda text: text.replace("e-", "e-x", 1), "swing.data: line 3 is not 4 numbers"),
+    (lambda text: drop_last_word(text, 4), "swing.data: line 5 is not 4 numbers"),
+    (lambda text: "", "swing.data: header is not time vod vid setpoint: ''"),
+    (lambda text: text.replace("e+00", "e+00 nan", 1), "swing.data: line 2 is not 4 numbers"),
+])
+def test_garbled_ramp_file_fails(tmp_path, damage, message):
+    folder = fake_ramp(tmp_path, FLAT)
+    (folder / "swing.data").write_text(damage((folder / "swing.data").read_text()))
     done = run_post("swing", folder)
-    assert done.returncode == 1 and message in done.stderr and "run.log" in done.stderr, done.stderr
+    assert done.returncode == 1 and message in done.stderr, done.stderr
+
+
+def test_missing_ramp_file_fails(tmp_path):
+    folder = fake_ramp(tmp_path, FLAT)
+    (folder / "swing.data").unlink()
+    done = run_post("swing", folder)
+    assert done.returncode == 1 and "swing.data: no such file" in done.stderr
+
+
+@pytest.mark.parametrize("damage", [lambda text: text.replace("swing_rows", "swing_row"),
+                                    lambda text: text + "swing_rows 3\n",
+                                    lambda text: text.replace(f"swing_rows {len(FLAT)}", "swing_rows many")])
+def test_row_count_line_must_be_there_once(tmp_path, damage):
+    folder = fake_ramp(tmp_path, FLAT)
+    (folder / "run.log").write_text(damage((folder / "run.log").read_text()))
+    done = run_post("swing", folder)
+    assert done.returncode == 1 and "run.log: no swing_rows line with the number of rows" in done.stderr, done.stderr

@@ -57,7 +57,7 @@ def test_conventional_folding_curves_to_2048(curves, bits):
 
 @pytest.mark.parametrize("bits", [
     1, 3,
-    pytest.param(5, marks=pytest.mark.xfail(
+    pytest.param(5, marks=pytest.mark.xfail(strict=True,
         reason="miss: the 5-bit type II loop loses 0.63 dB at OSR 1024 against delta 0 "
                "(16 records of 2^18 points), where the linear model puts the folded noise "
                "17 dB under the shaped noise (0.08 dB of loss); over eight settling lengths the "

@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from polnyq import cli, plan
+from polnyq import cli
+from polnyq.layout import rules
 from polnyq.sizing import capacitors, ktc, ota, trace
 from polnyq.sizing.capacitors import BOLTZMANN, EQUATIONS, SizingError
 from polnyq.sizing.ktc import NoiseError
@@ -83,8 +84,8 @@ def test_sized_cs_meets_the_white_target_exactly(spec, sizing):
     assert noise == pytest.approx(target(spec), rel=1e-9)
 
 
-def test_unit_capacitance_is_the_plans(spec, sizing):
-    assert sizing.value("c_unit") == plan.unit_capacitance(spec.unit_w_um, spec.unit_l_um)
+def test_unit_capacitance_is_the_mim_model(spec, sizing):
+    assert sizing.value("c_unit") == rules.mim_capacitance(spec.unit_w_um, spec.unit_l_um)
     assert sizing.value("c_unit") == pytest.approx(186.245e-15, rel=1e-5)
 
 

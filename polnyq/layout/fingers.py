@@ -30,9 +30,9 @@ STRIP_MET1 = 320
 STRIP_MET1_END = 100
 RING_CLEAR_X = 600
 RING_CLEAR_Y = 500
-RING_TAP = 410
-RING_LI = 290
-LICON_PITCH = 680
+RING_TAP = 760        # holds two rows of licons
+RING_LI = 640
+GATE_CONTACT_STEP = 2  # mcon and via1 on every second gate of a bus
 MCON_PITCH = rules.MCON_SIZE + rules.MCON_SPACE
 VIA1_PITCH = rules.VIA1_SIZE + rules.VIA1_SPACE
 VIA2_PITCH = rules.VIA2_1 + rules.VIA2_2
@@ -305,13 +305,13 @@ def draw_island(pen, island, row, length, width):
         left, right = min(centres) - reach, max(centres) + reach
         middle = y + rules.LICON_SIZE / 2
         pen.box(rules.LI, left, middle - 125, right, middle + 125)
-        for x in centres:
+        for x in centres[::GATE_CONTACT_STEP]:
             pen.box(rules.MCON, x - rules.MCON_SIZE / 2, y, x + rules.MCON_SIZE / 2, y + rules.LICON_SIZE)
         bus = (width + BUS_LOW, width + BUS_HIGH) if side == "top" else (-BUS_HIGH, -BUS_LOW)
         pen.box(rules.MET1, left - 50, bus[0], right + 50, bus[1])
         channel = row.channels[net]
         if channel == bus:
-            for x in centres:
+            for x in centres[::GATE_CONTACT_STEP]:
                 pen.box(rules.VIA1, x - rules.VIA1_SIZE / 2, middle - rules.VIA1_SIZE / 2, x + rules.VIA1_SIZE / 2, middle + rules.VIA1_SIZE / 2)
         else:
             # a stub from the bus out to a further channel, in the island's middle
@@ -347,8 +347,12 @@ def draw_ring(pen, array, implant):
                 c + rules.IMPLANT_ENCLOSURE, d + rules.IMPLANT_ENCLOSURE)
         pen.box(rules.LI, a + inset, b + inset, c - inset, d - inset)
 
-    # licons along each side
+    # Two rows of licons at the least pitch, which Magic reads as one contact area. Single rows,
+    # whose cuts stay apart, gave the extracted ota about eight resistors a cut.
+    pitch = rules.LICON_SIZE + rules.LICON_SPACE
     for x in (left + RING_TAP / 2, right - RING_TAP / 2):
-        column(pen, rules.LICON, rules.LICON_SIZE, LICON_PITCH, x, bottom, top, rules.LICON_TAP_ENCLOSURE)
+        for offset in (-pitch / 2, pitch / 2):
+            column(pen, rules.LICON, rules.LICON_SIZE, pitch, x + offset, bottom, top, rules.LICON_TAP_ENCLOSURE)
     for low, high in array.bars:
-        line(pen, rules.LICON, rules.LICON_SIZE, LICON_PITCH, (low + high) / 2, inner_left, inner_right, 300)
+        for offset in (-pitch / 2, pitch / 2):
+            line(pen, rules.LICON, rules.LICON_SIZE, pitch, (low + high) / 2 + offset, inner_left, inner_right, 300)

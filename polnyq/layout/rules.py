@@ -107,6 +107,11 @@ MET4_WIDE_SPACING = 400  # met4 spacing next to a wire wider than 3 um
 MIM_AREA_F_PER_UM2 = 2e-15
 MIM_GROWTH_UM = 0.15
 
+
+def mim_capacitance(width_um, length_um):
+    """Kit model at the nominal corner: C = Ca (W + dW)(L + dW)."""
+    return MIM_AREA_F_PER_UM2 * (width_um + MIM_GROWTH_UM) * (length_um + MIM_GROWTH_UM)
+
 # manufacturing grid
 GRID = 5
 

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 from scipy.optimize import brentq
 
-from polnyq.plan import unit_capacitance
+from polnyq.layout.rules import mim_capacitance
 from polnyq.sizing.trace import Equation, Input, Result
 
 BOLTZMANN = 1.380649e-23
@@ -128,7 +128,7 @@ def feedback_units(sampling_units, a1):
 def size(spec, gamma_nf, v_flicker):
     """Cs and CFB for the white target that the in-band row leaves beside the OTA's flicker."""
     temperature = kelvin(spec.temp_max)
-    unit = unit_capacitance(spec.unit_w_um, spec.unit_l_um)
+    unit = mim_capacitance(spec.unit_w_um, spec.unit_l_um)
     results = []
 
     def add(name, quantity, value, unit_text, equation, *inputs):

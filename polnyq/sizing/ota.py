@@ -8,6 +8,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from polnyq import devices
+from polnyq.layout import rules
 from polnyq.sizing import capacitors, flicker, step
 from polnyq.sizing.capacitors import network
 from polnyq.sizing.trace import Equation, Input, Result
@@ -914,7 +915,7 @@ def half_width_case(t, tables, spec, units, figures):
 
     # the summing-node parasitic loses what the smaller pair no longer brings
     changed = replace(spec, cp=spec.cp - gate_capacitance(t) + gate_capacitance(halved))
-    unit = capacitors.unit_capacitance(spec.unit_w_um, spec.unit_l_um)
+    unit = rules.mim_capacitance(spec.unit_w_um, spec.unit_l_um)
     rows = []
     for label, item, case in (("nominal", slowest, spec),
                               ("W/2", evaluate(halved, corner, changed, units, full=False), changed)):
@@ -987,7 +988,7 @@ def trace(sizing, spec):
         Input("gm3'", item.gm_cascode, "S"), Input("C_fold", item.c_fold, "F"))
     add("closed_loop", f"closed-loop bandwidth ({item.corner})", item.closed_loop, "Hz", "closed_loop",
         Input("gm1", item.gm1, "S"))
-    nominal_unit = capacitors.unit_capacitance(spec.unit_w_um, spec.unit_l_um)
+    nominal_unit = rules.mim_capacitance(spec.unit_w_um, spec.unit_l_um)
     add("r_switch", "dump-path switch, each", min(R_SWITCH_MAX, DUMP_TAU_S / (sizing.units["c1"] * nominal_unit)),
         "ohm", "dump_switch", Input("Cs", sizing.units["c1"] * nominal_unit, "F"))
     for index, size_v in enumerate(STEPS_V):

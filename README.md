@@ -11,7 +11,7 @@ The second cell is `ota`, the integrator's fully differential folded cascode wit
 On a fresh machine with the tools below, from the repository's root:
 
     make          # makes the venv, then builds the plan, every netlist and GDS into build/
-    make test     # the tests
+    make test     # the tests; every expected failure is printed with its reason, as each is a listed miss
 
 `make signoff` runs the sign-off. `.ci/run` does all three as CI does. `make pictures` renders each cell's GDS into doc/ (`caparray.png`, `ota.png`).
 
@@ -44,7 +44,7 @@ The Python packages are numpy, scipy, sympy, jinja2, klayout (for `klayout.db`),
 | specs/ | the modulator spec |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | netlists/ | committed generated SPICE of each cell (`caparray`, `ota`), held equal to the rebuilt one |
-| benches/ | ngspice testbenches that signoff runs (loopgain, swing) and their post script |
+| benches/ | ngspice testbenches that signoff runs (loopgain, and swing as one slow transient ramp) and their post script |
 | tests/ | pytest; cases/ for own inputs, faults/ for planted-fault patches |
-| doc/ | design notes (loop, sizing, layout), the cells' pictures and the review table |
+| doc/ | design notes (loop, sizing, layout), the CI budget, the cells' pictures and the review table |
 | studies/ | short decks that check a case of the plan, with their results |

@@ -16,24 +16,24 @@ The OTA is eight finger arrays stacked about one vertical axis, nfets at the bot
 
 | array (bottom to top) | devices | type, L (um) | rows x fingers a row | pattern of each row | ring and well | ring outline (um) |
 |---|---|---|---|---|---|---|
-| bias_n | mb0, mb1, mb4, mb5, mb7 | nfet, 4 | 1 x 8 | one island a device (1, 1, 1, 4, 1 fingers) | p+ to vss | 64.5 x 13.5 |
-| sink | m2p (A), m2n (B) | nfet, 4 | 4 x 20 | ABBAABBAAB, then its complement, complement, itself | p+ to vss | 100.1 x 52.9 |
-| ncascode | m3p (A), m3n (B) | nfet, 1 | 2 x 78 | A half, B half / B half, A half (cross-quad) | p+ to vss | 119.7 x 26.6 |
-| pair | m1p (A), m1n (B) | pfet, 0.5 | 1 x 100 | ABBA repeated over 50 units | n+ to tail, own n-well | 99.1 x 13.5 |
-| tail | m0 | pfet, 2 | 1 x 32 | one device | n+ to vdd | 85.5 x 13.5 |
-| pcascode | m4p (A), m4n (B) | pfet, 1 | 2 x 64 | A half, B half / B half, A half (cross-quad) | n+ to vdd | 99.4 x 26.6 |
-| source | m5p (A), m5n (B) | pfet, 2 | 2 x 24 | ABBAABBAABBA, then its complement | n+ to vdd | 65.9 x 26.6 |
-| bias_p | mb2, mb3, mb6, mb8 | pfet, 2 | 1 x 7 | one island a device (1, 4, 1, 1 fingers) | n+ to vdd | 31.6 x 14.1 |
+| bias_n | mb0, mb1, mb4, mb5, mb7 | nfet, 4 | 1 x 8 | one island a device (1, 1, 1, 4, 1 fingers) | p+ to vss | 65.2 x 14.2 |
+| sink | m2p (A), m2n (B) | nfet, 4 | 4 x 20 | ABBAABBAAB, then its complement, complement, itself | p+ to vss | 100.8 x 54.6 |
+| ncascode | m3p (A), m3n (B) | nfet, 1 | 2 x 78 | A half, B half / B half, A half (cross-quad) | p+ to vss | 120.4 x 27.7 |
+| pair | m1p (A), m1n (B) | pfet, 0.5 | 1 x 100 | ABBA repeated over 50 units | n+ to tail, own n-well | 99.8 x 14.2 |
+| tail | m0 | pfet, 2 | 1 x 32 | one device | n+ to vdd | 86.2 x 14.2 |
+| pcascode | m4p (A), m4n (B) | pfet, 1 | 2 x 64 | A half, B half / B half, A half (cross-quad) | n+ to vdd | 100.1 x 27.7 |
+| source | m5p (A), m5n (B) | pfet, 2 | 2 x 24 | ABBAABBAABBA, then its complement | n+ to vdd | 66.6 x 27.7 |
+| bias_p | mb2, mb3, mb6, mb8 | pfet, 2 | 1 x 7 | one island a device (1, 4, 1, 1 fingers) | n+ to vdd | 32.3 x 14.8 |
 
 A unit of the shared-source arrays is two fingers around one drain strip, so the sources are shared between units. Each device's centroid lies on the array's centre, except in the pair. Its 25 units a side cannot be placed with equal centroids in one row, and m1p's centroid sits 0.076 um left of m1n's (0.04 of a unit pitch). The cascodes of the two sides share no strip, so each side is split into two halves, placed crosswise in two rows with an empty gate slot between them.
 
 ### A finger row
 
-Inside an island the fingers share 0.45 um source and drain strips, and an island ends in a 0.33 um strip. Between islands one gate slot is left empty and holds a floating field poly, so the poly pitch never breaks. Every strip carries a licon column, li, an mcon column and a met1 strip, which drops through via1 onto the met2 track of its net. The tracks run along the row over the diffusion, one for each net of the row. Every gate is contacted at one end only, 0.4 um past the diffusion, through licon under npc, li and mcon to a met1 bus with a met2 channel over it. In the pair the A fingers are contacted at the top and the B fingers at the bottom. A further gate net on the same side gets its own channel, reached by a met1 stub from its island's bus.
+Inside an island the fingers share 0.45 um source and drain strips, and an island ends in a 0.33 um strip. Between islands one gate slot is left empty and holds a floating field poly, so the poly pitch never breaks. Every strip carries a licon column, li, an mcon column and a met1 strip, which drops through via1 onto the met2 track of its net. The tracks run along the row over the diffusion, one for each net of the row. Every gate is contacted at one end only, 0.4 um past the diffusion, through licon under npc, li and mcon to a met1 bus with a met2 channel over it. The mcon and the via1 onto the bus sit on every second gate only, so the li bar carries the gates in between (about 150 ohm at most, on a net that carries no DC current). In the pair the A fingers are contacted at the top and the B fingers at the bottom. A further gate net on the same side gets its own channel, reached by a met1 stub from its island's bus.
 
 Each row ends in a dummy finger at both ends, whose gate and both strips are tied to the row's end strip by li. It is off (vgs = 0), and LVS drops it as a shorted dummy. The loopgain and swing benches leave such devices (vgs and vds within 1 mV of zero) out of their saturation check and print how many they left out (28).
 
-Each row sits in its own cell of a tap-ring ladder: a closed p+ tap ring for nfets, an n+ tap ring inside the n-well for pfets, with a tap bar between rows. The bars keep every diffusion within 15 um of a tap (LU.2 and LU.3), which one ring around a four-row array would not. The ring is contacted along its length on li and tied to its net where a riser of that net crosses a bar. The pair's well and ring are its own, tied to tail. Arrays are 3 um apart, which holds the 2 um between 3.3 V n-wells (nwell.8) and the 0.76 um from a diffusion in an n-well to a p+ tap (difftap.20).
+Each row sits in its own cell of a tap-ring ladder: a closed p+ tap ring for nfets, an n+ tap ring inside the n-well for pfets, with a tap bar between rows. The bars keep every diffusion within 15 um of a tap (LU.2 and LU.3), which one ring around a four-row array would not. The ring's tap is 0.76 um wide and carries two rows of licons at the least pitch along its whole length, under li, and it is tied to its net where a riser of that net crosses a bar. Magic reads two such rows as one contact area, while it keeps every cut of a single row apart, and the single-row ring of the first layout (0.41 um, a licon every 0.68 um) gave the extracted OTA about 25,000 of its 33,561 resistors. The pair's well and ring are its own, tied to tail. Arrays are 3 um apart, which holds the 2 um between 3.3 V n-wells (nwell.8) and the 0.76 um from a diffusion in an n-well to a p+ tap (difftap.20).
 
 `polnyq check-rings build/gds/ota.gds ota` finds 587 transistors (559 fingers and 28 dummies), each inside a closed tap ring of its type. The planted fault tests/faults/guard_ring_removed.patch removes the pair's ring and the check then names 102 gates.
 
@@ -48,40 +48,40 @@ The arrays are joined by vertical met3 risers that cross every array. Each share
 
 ### Figures
 
-The cell is 121.7 um x 213.7 um (ota.area_um2 26,004 from signoff's LVS). Every size lies on the kit's 5 nm grid, which `polnyq layout` checks before it writes the GDS.
+The cell is 122.4 um x 221.4 um (ota.area_um2 27,096 from signoff's LVS). Every size lies on the kit's 5 nm grid, which `polnyq layout` checks before it writes the GDS.
 
-Loop figures per corner, predicted by `polnyq size`, on the schematic (`signoff sim signoff/integrator.toml loopgain --schematic`) and on the extracted netlist (`signoff run signoff/integrator.toml`), both runs of 2026-12-23 on the tree of this note:
+Loop figures per corner, predicted by `polnyq size`, on the schematic (`signoff sim signoff/integrator.toml loopgain --schematic`) and on the extracted netlist (`signoff run signoff/integrator.toml`). The schematic runs are of 2026-12-23 on the first layout's tree, whose loopgain bench and schematic are unchanged, and the extracted figures come from the signoff run of the present layout on 2026-12-23 (the first layout read the same figures within 0.1 dB, 0.1 MHz and 0.1 deg):
 
 | corner | DC gain pred / sch / ext (dB) | UGF pred / sch / ext (MHz) | PM pred / sch / ext (deg) |
 |---|---|---|---|
-| tt | 76.6 / 76.7 / 76.7 | 65.2 / 64.4 / 48.9 | 79.1 / 82.4 / 81.8 |
-| tt_3v0 | 75.9 / 76.0 / 76.0 | 64.4 / 63.5 / 48.3 | 79.2 / 82.5 / 81.9 |
+| tt | 76.6 / 76.7 / 76.7 | 65.2 / 64.4 / 48.8 | 79.1 / 82.4 / 81.8 |
+| tt_3v0 | 75.9 / 76.0 / 76.0 | 64.4 / 63.5 / 48.2 | 79.2 / 82.5 / 81.9 |
 | tt_3v6 | 77.0 / 77.2 / 77.2 | 65.9 / 65.1 / 49.4 | 78.9 / 82.3 / 81.7 |
-| ss_3v0 | 75.2 / 75.0 / 74.9 | 54.5 / 53.7 / 41.3 | 79.7 / 83.4 / 82.6 |
-| ss_3v6 | 76.5 / 76.6 / 76.6 | 55.7 / 56.1 / 43.1 | 79.4 / 83.1 / 82.2 |
-| ff_3v0 | 76.5 / 76.9 / 76.9 | 79.6 / 77.6 / 58.1 | 78.8 / 81.8 / 81.6 |
-| ff_3v6 | 77.6 / 78.1 / 78.0 | 81.5 / 79.7 / 59.6 | 78.5 / 81.6 / 81.3 |
+| ss_3v0 | 75.2 / 75.0 / 75.0 | 54.5 / 53.7 / 41.3 | 79.7 / 83.4 / 82.6 |
+| ss_3v6 | 76.5 / 76.6 / 76.6 | 55.7 / 56.1 / 43.2 | 79.4 / 83.1 / 82.2 |
+| ff_3v0 | 76.5 / 76.9 / 76.9 | 79.6 / 77.6 / 58.1 | 78.8 / 81.8 / 81.5 |
+| ff_3v6 | 77.6 / 78.1 / 78.0 | 81.5 / 79.7 / 59.5 | 78.5 / 81.6 / 81.3 |
 
-Swing per corner, predicted, on the schematic and on the extracted netlist (the same runs; the schematic figures are those of the fine 0.05 V sweep before it was coarsened, from the OTA sizing's closing runs):
+Swing per corner, predicted, on the schematic and on the extracted netlist. The schematic row comes from `tests/test_swing_ramp.py` (the ramp bench in signoff's HSPICE mode) and the extracted row from the signoff run of the present layout, both of 2026-12-23:
 
 | corner | tt | tt_3v0 | tt_3v6 | ss_3v0 | ss_3v6 | ff_3v0 | ff_3v6 |
 |---|---|---|---|---|---|---|---|
 | predicted (V) | 3.11 | 3.01 | 3.12 | 2.76 | 2.85 | 3.31 | 3.44 |
-| schematic (V) | 3.12 | 3.02 | 3.13 | 2.79 | 2.88 | 3.29 | 3.42 |
-| extracted (V) | 3.10 | 2.98 | 3.11 | 2.78 | 2.85 | 3.26 | 3.38 |
+| schematic (V) | 3.13 | 3.02 | 3.13 | 2.79 | 2.88 | 3.29 | 3.43 |
+| extracted (V) | 3.12 | 3.01 | 3.13 | 2.78 | 2.87 | 3.28 | 3.42 |
 
-The swing bench steps the output by 0.2 V, because on the extracted netlist every point solves its operating point from scratch (ngspice runs in its HSPICE-compatible mode under signoff, and there a DC sweep did not carry one point's solution to the next on this netlist). On the schematic at tt_3v0 the 0.2 V steps read 2.988 V against 3.014 V with 0.05 V steps.
+The swing bench ramps the servo's target in one slow transient and takes the incremental gain of each 12.5 mV step, because under signoff ngspice runs in its HSPICE mode, where every operating point (each `op`, each `ac` and each point of a `dc` sweep) is solved from scratch. studies/swing_method/README.md gives the method and its comparison with the AC method at 0.05 V steps (within 0.04%). The old bench, an AC point every 0.2 V, read 0.2 to 1.1% lower on the extracted netlist.
 
-The predicted UGF is the sizing's closed-loop bandwidth, which leaves out the extracted wiring. Extraction takes a quarter off the unity-gain frequency at every corner. The extracted caparray adds about 0.6 pF of top-plate wiring to each summing node, which lowers the feedback factor, and each OTA output carries 0.45 pF of wiring. The DC gain and the phase margin hardly move.
+The predicted UGF is the sizing's closed-loop bandwidth, which leaves out the extracted wiring. Extraction takes a quarter off the unity-gain frequency at every corner. The extracted caparray adds about 0.6 pF of top-plate wiring to each summing node, which lowers the feedback factor, and each OTA output carried 0.45 pF of wiring in the first layout (not measured again on the present one). The DC gain and the phase margin hardly move.
 
-The bench's `loop_gain_db` at 100 Hz reads about 59 dB on the extracted OTA, against 73 dB on the schematic. The extracted cell couples each output to the opposite input by about 9.5 fF (inn to outp, inp to outn), which closes a loop of its own gain (about 4.5 at DC) inside the cell, and the Tian probe at the cell's pins does not break it. With those two capacitors taken out of the tt netlist the probe read 77.9 dB, while UGF (48.98 MHz) and PM (81.9 deg) moved by under 0.3%. No row uses `loop_gain_db`.
+The bench's `loop_gain_db` at 100 Hz reads about 59 dB on the extracted OTA, against 73 dB on the schematic. In the first layout, where the following was measured, the extracted cell coupled each output to the opposite input by about 9.5 fF (inn to outp, inp to outn), which closed a loop of its own gain (about 4.5 at DC) inside the cell, and the Tian probe at the cell's pins does not break it. With those two capacitors taken out of the tt netlist the probe read 77.9 dB, while UGF (48.98 MHz) and PM (81.9 deg) moved by under 0.3%. No row uses `loop_gain_db`.
 
 The folding node, at tt, from `tests/test_ota_layout.py`. The capacitance is Im(Y)/omega at 10 MHz with both folding nodes driven in antiphase and the outputs held at vcm. The pole is the 3 dB frequency of the short-circuit transconductance.
 
 | figure | sizing | schematic | extracted |
 |---|---|---|---|
-| folding-node capacitance (pF) | 2.538 | 2.416 | 2.592 |
-| folding pole (MHz) | 338.5 | 413.3 | 314.8 |
+| folding-node capacitance (pF) | 2.538 | 2.416 | 2.607 |
+| folding pole (MHz) | 338.5 | 413.3 | 314.3 |
 | gm1 (mS) | 2.600 | 2.561 | 2.534 |
 
-The extracted capacitance is 2% over the sizing's and the pole 7% under it, inside the 30% that the test holds. The extracted folding node carries 0.56 pF of wiring capacitance, and Magic gives each shared strip pd = 10.45 um where the schematic has 0.58 um. We have not split the extracted capacitance into these parts.
+The extracted capacitance is 3% over the sizing's and the pole 7% under it (the test run of 2026-12-23 on the present layout), inside the 30% that the test holds. In the first layout the extracted folding node carried 0.56 pF of wiring capacitance, and Magic gives each shared strip pd = 10.45 um where the schematic has 0.58 um. We have not split the extracted capacitance into these parts.
