@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before any design work, from the requirements and the plan alone, with small models and short ngspice runs on the kit's models. A second review of the plan and the specification, by reading only, added the summing-node case at the end of the table. Each row below gives the failing case in our words, its severity, what the plan does about it, and the test or run that covers it. Where the part is not built yet, the row names the pending row that holds it open.
+The plan was reviewed once before any design work, from the requirements and the plan alone, with small models and short ngspice runs on the kit's models. A second review of the plan and the specification, by reading only, added the summing-node case (R2.1). A later round read the PLL plan and the CI budget against the measured cost of the extracted OTA, and its findings 17 and 18 close the table. Each row below gives the failing case in our words, its severity, what the plan does about it, and the test or run that covers it. Where the part is not built yet, the row names the pending row that holds it open.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +61,7 @@ The plan was reviewed once before any design work, from the requirements and the
      - Faults and benches were estimated to take about 62 minutes on two cores against the 60-minute CI budget.
      - major
      - Every bench and fault is timed on the first extracted integrator and record lengths are set from that figure with 20% slack.
-     - Not built yet. A whole signoff run with ``caparray`` as the only cell took 8.4 s on an 8-core machine.
+     - In part. doc/ci_budget.md times every bench that exists on two cores and sums the planned ones from the measured cost of a timepoint. The faults that rebuild and re-extract are not built yet (polnyq:fault:c1_unit_removed, polnyq:fault:input_w_halved).
    * - 11
      - The array count was written as 72 where the capacitors make 168 units after state scaling.
      - minor
@@ -87,3 +87,13 @@ The plan was reviewed once before any design work, from the requirements and the
      - major
      - Tables at the crossings (ss at -40 C, ff at 85 C, 3.0 V) with the pair's well at its source, and vcmx chosen on them.
      - ``polnyq size`` prints -54 mV of tail headroom with the summing nodes at vcm +- 0.2 V, chooses vcmx = 0.7 V and then keeps at least 734 mV over every corner and both crossings (``tests/test_ota.py``). The crossings run of the settling bench waits for it (polnyq:crossings).
+   * - 17
+     - At the 33 ms a timepoint of the first extracted OTA, 200 noise increments a corner and the 40-sample delta run alone take about 110 minutes on two cores.
+     - blocker
+     - One ngspice thread a run, and a layout whose supply and tap nets extract to a small network, aiming at about 10 ms a point on the whole integrator. Failing that, 100 noise increments with the white-noise target lowered to cover the larger scatter, and the W-halved fault aimed at the settling row.
+     - In part. ``tests/test_ngspice.py`` holds polnyq's runner to one thread and signoff/integrator.toml sets it for signoff's runs. Tap rings with two rows of licons took the extracted ``ota`` from 33,561 to 7,794 resistors and a point of the loop-gain fixture's transient from 35.4 to 13.5 ms on two cores, still 4.5 times the schematic's 3.0 ms (doc/ci_budget.md). The budget's sums do not close for the noise record of 200 increments, and the benches that need it are not built (polnyq:bench:noise, polnyq:bench:delta).
+   * - 18
+     - The PLL's sign-off run was in no budget, and a lock record cut below the 20 us row plus 20 cycles would read a loop that never locks as meeting the row.
+     - major
+     - The PLL is counted in doc/ci_budget.md and the lock record is fixed at the row plus 20 cycles plus margin, never shortened.
+     - In part. doc/ci_budget.md counts the lock runs from an estimate, because no PLL deck exists yet. The lock bench and its post-script test with a never-locking record come with the VCO (polnyq:pll:vco).

@@ -33,7 +33,7 @@ Inside an island the fingers share 0.45 um source and drain strips, and an islan
 
 Each row ends in a dummy finger at both ends, whose gate and both strips are tied to the row's end strip by li. It is off (vgs = 0), and LVS drops it as a shorted dummy. The loopgain and swing benches leave such devices (vgs and vds within 1 mV of zero) out of their saturation check and print how many they left out (28).
 
-Each row sits in its own cell of a tap-ring ladder: a closed p+ tap ring for nfets, an n+ tap ring inside the n-well for pfets, with a tap bar between rows. The bars keep every diffusion within 15 um of a tap (LU.2 and LU.3), which one ring around a four-row array would not. The ring's tap is 0.76 um wide and carries two rows of licons at the least pitch along its whole length, under li, and it is tied to its net where a riser of that net crosses a bar. Magic reads two such rows as one contact area, while it keeps every cut of a single row apart, and the single-row ring of the first layout (0.41 um, a licon every 0.68 um) gave the extracted OTA about 25,000 of its 33,561 resistors. The pair's well and ring are its own, tied to tail. Arrays are 3 um apart, which holds the 2 um between 3.3 V n-wells (nwell.8) and the 0.76 um from a diffusion in an n-well to a p+ tap (difftap.20).
+Each row sits in its own cell of a tap-ring ladder: a closed p+ tap ring for nfets, an n+ tap ring inside the n-well for pfets, with a tap bar between rows. The bars keep every diffusion within 15 um of a tap (LU.2 and LU.3), which one ring around a four-row array would not. The ring's tap is 0.76 um wide and carries two rows of licons at the least pitch along its whole length, under li, and it is tied to its net where a riser of that net crosses a bar. Magic reads two such rows as one contact area, while it keeps every cut of a single row apart, and the single-row ring of the first layout (0.41 um, a licon every 0.68 um) gave the extracted OTA about 25,000 of its 33,561 resistors (doc/ci_budget.md has the attempts and the cost a timepoint). The pair's well and ring are its own, tied to tail. Arrays are 3 um apart, which holds the 2 um between 3.3 V n-wells (nwell.8) and the 0.76 um from a diffusion in an n-well to a p+ tap (difftap.20).
 
 `polnyq check-rings build/gds/ota.gds ota` finds 587 transistors (559 fingers and 28 dummies), each inside a closed tap ring of its type. The planted fault tests/faults/guard_ring_removed.patch removes the pair's ring and the check then names 102 gates.
 
