@@ -56,7 +56,7 @@ A clean clone of commit 6e7e42b ran `bash .ci/run` with CI=true and an empty HOM
 | `signoff run signoff/integrator.toml` | 145 |
 | whole run | 768 |
 
-The run used 15.9 core-minutes, because pytest runs on one core. In signoff's run the spec group took 100 s for loopgain and swing at seven corners, and each swing corner printed at most one gmin-stepping notice (one at tt, tt_3v0 and ff_3v6, none at the others). On eight cores the same run took RUN8 s. The first layout's signoff run took 898 s on eight cores in an earlier CI, 9.5 minutes of it one swing operating point.
+The run used 15.9 core-minutes, because pytest runs on one core. In signoff's run the spec group took 100 s for loopgain and swing at seven corners, and each swing corner printed at most one gmin-stepping notice (one at tt, tt_3v0 and ff_3v6, none at the others). A clean clone of the next commit (11ea291, which adds only this file, the review rows and a test file) took 86 s for the signoff run and 622 s in all on eight cores. The first layout's signoff run took 898 s on eight cores in an earlier CI, 9.5 minutes of it one swing operating point.
 
 ## The planned benches
 
