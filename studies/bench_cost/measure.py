@@ -2,6 +2,7 @@
 """Wall and CPU time of one corner of each OTA bench, rerun from signoff's own run folders."""
 
 import argparse
+import importlib.util
 import os
 import re
 import shutil
@@ -16,6 +17,11 @@ STEP = {"vrefp refp 0 dc {vcm} ac 0": "vrefp refp 0 dc {vcm} pulse({vcm} {vcm+0.
         "vrefn refn 0 dc {vcm} ac 0": "vrefn refn 0 dc {vcm} pulse({vcm} {vcm-0.25} 1n 0.5n 0.5n 100n 200n)"}
 STEP_CONTROL = ".control\ntran 10p 40n 0 10p\nrusage everything\n.endc"
 DATA = {"loopgain": ("tian_v.data", "tian_i.data", "gain.data"), "swing": ("swing.data",)}
+
+# the swing post script's count of gmin- and source-stepping notices, so both count the same lines
+_spec = importlib.util.spec_from_file_location("ota_post", Path(__file__).resolve().parents[2] / "benches" / "ota_post.py")
+post = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(post)
 
 
 class MeasureError(Exception):
@@ -87,7 +93,7 @@ def run(job):
     if os.waitstatus_to_exitcode(status) != 0 or re.search(r"(?mi)^\s*error\b", log):
         raise MeasureError(f"{name}: ngspice failed, see {folder / 'run.log'}")
     points = timepoints(log) if name.startswith("step") else data_rows(folder, DATA[name.split("_")[0]])
-    gmin = len(re.findall(r"(?i)starting (?:dynamic |true )?gmin stepping", log))
+    gmin = post.stepping_notices(log)
     return name, points, wall, usage.ru_utime + usage.ru_stime, gmin
 
 
@@ -113,7 +119,7 @@ def main(argv):
     except MeasureError as failure:
         print(f"measure: {failure}", file=sys.stderr)
         return 1
-    print(f"| run ({args.corner}) | points | wall (s) | CPU (s) | ms a point | gmin-stepping notices |")
+    print(f"| run ({args.corner}) | points | wall (s) | CPU (s) | ms a point | gmin- or source-stepping notices |")
     print("|---|---|---|---|---|---|")
     for name, points, wall, cpu, gmin in results:
         print(f"| {name} | {points} | {wall:.1f} | {cpu:.1f} | {1e3 * cpu / points:.2f} | {gmin} |")
