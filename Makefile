@@ -5,7 +5,7 @@ BASE_PYTHON ?= python3
 PYTHON ?= $(VENV)/bin/python
 SPEC ?= specs/integrator.toml
 CELLS = caparray ota
-SCHEMATICS = caparray ota
+SCHEMATICS = caparray ota cmfb integrator switch_dump switch_sample switch_cmfb
 SOURCES = $(shell find polnyq -name '*.py' -o -name '*.j2')
 
 PLAN = build/plan/integrator.json

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-CELLS = ("caparray", "ota")
+CELLS = ("caparray", "ota", "cmfb", "integrator")
 
 
 def command_plan(args):
@@ -19,6 +19,8 @@ def command_netlist(args):
     out.mkdir(parents=True, exist_ok=True)
     for cell in CELLS:
         (out / f"{cell}.spice").write_text(getattr(netlist, cell)(record))
+    for cell, text in netlist.switch_cells(record).items():
+        (out / f"{cell}.spice").write_text(text)
 
 
 def command_layout(args):

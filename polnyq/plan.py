@@ -6,7 +6,7 @@ from pathlib import Path
 
 from polnyq import devices, spec as specs
 from polnyq.layout import ota as ota_layout, rules
-from polnyq.sizing import ota
+from polnyq.sizing import ota, switches
 
 SIDES = ("p", "n")
 RING = "ring"
@@ -237,8 +237,109 @@ def build_ota(spec):
     }
 
 
+INTEGRATOR_PORTS = ("inp", "inn", "refp", "refn", "outp", "outn", "vcm", "vcmx", "ibias",
+                    "phi1", "phi1b", "phi2", "phi2b", "phi1e", "phi1eb", "phi2e", "phi2eb", "vdd", "vss")
+# summing nodes, labelled in the top cell for the benches
+INNER = ("xp", "xn")
+CMFB_PORTS = ("outp", "outn", "cmc", "vcm", "cmref", "phi1", "phi1b", "phi2", "phi2b", "vdd", "vss")
+SWITCH_PORTS = ("a", "b", "on", "onb", "vdd", "vss")
+CMFB_UNITS = 1
+CLOCKS = {"phi1": "phi1b", "phi2": "phi2b", "phi1e": "phi1eb", "phi2e": "phi2eb"}
+OTHER = {"1": "2", "2": "1"}
+
+
+def switch_cell(name, gate):
+    """One transmission gate: the nfet's fingers on `on`, the pfet's on `onb`, drains on a, sources on b."""
+    devices_ = []
+    for kind, count, gate_net, bulk in (("nfet_g5v0d10v5", gate.nfet, "on", "vss"),
+                                        ("pfet_g5v0d10v5", gate.pfet, "onb", "vdd")):
+        devices_.append(on_grid(f"switch_{name} {kind}", {
+            "name": "mn" if kind.startswith("n") else "mp", "role": f"{name} switch", "kind": kind,
+            "model": KIT_MODELS[kind], "fingers": count, "w_um": switches.FINGER_UM, "l_um": switches.LENGTH_UM,
+            "drain": "a", "gate": gate_net, "source": "b", "bulk": bulk}))
+    return {"cell": f"switch_{name}", "ports": list(SWITCH_PORTS), "sizing": gate.record(), "devices": devices_}
+
+
+def clocked(name, cell, a, b, phase):
+    return {"name": name, "cell": cell, "a": a, "b": b, "on": phase, "onb": CLOCKS[phase]}
+
+
+def integrator_switches():
+    """Each sampling capacitor: input and vcmx while it samples, reference and summing node while it dumps.
+
+    The top plate's switches run on the early phases, so they open before the bottom plate's.
+    """
+    found = []
+    for side in SIDES:
+        for cap in ("1", "2"):
+            own, other = f"phi{cap}", f"phi{OTHER[cap]}"
+            top, bottom = f"c{cap}{side}_top", f"c{cap}{side}_bot"
+            found += [clocked(f"s{cap}{side}_in", "switch_sample", bottom, f"in{side}", own),
+                      clocked(f"s{cap}{side}_cm", "switch_sample", top, "vcmx", own + "e"),
+                      clocked(f"s{cap}{side}_ref", "switch_dump", bottom, f"ref{side}", other),
+                      clocked(f"s{cap}{side}_x", "switch_dump", top, f"x{side}", other + "e")]
+    return found
+
+
+def build_cmfb(spec):
+    """Two capacitors a side: one between the output and cmc, the other charged to vcm - cmref, swapped each phase."""
+    unit_ff = round(rules.mim_capacitance(spec.unit_w_um, spec.unit_l_um) * 1e15, 3)
+    capacitors, found = {}, []
+    for side in SIDES:
+        for cap, serving in (("a", "phi1"), ("b", "phi2")):
+            name = f"c{cap}{side}"
+            refresh = "phi2" if serving == "phi1" else "phi1"
+            capacitors[name] = {"units": CMFB_UNITS, "top": f"{name}_top", "bottom": f"{name}_bot"}
+            found += [clocked(f"s{cap}{side}_out", "switch_cmfb", f"{name}_bot", f"out{side}", serving),
+                      clocked(f"s{cap}{side}_cmc", "switch_cmfb", f"{name}_top", "cmc", serving),
+                      clocked(f"s{cap}{side}_vcm", "switch_cmfb", f"{name}_bot", "vcm", refresh),
+                      clocked(f"s{cap}{side}_ref", "switch_cmfb", f"{name}_top", "cmref", refresh)]
+    built = CMFB_UNITS * unit_ff * 1e-15
+    if built > spec.ccm * (1 + 1e-9):
+        raise specs.SpecError(f"{spec.path}: the CMFB's {CMFB_UNITS} units a capacitor make {built * 1e15:.1f} fF, "
+                              f"over ota.ccm = {spec.ccm * 1e15:.1f} fF that the sizing loads the outputs with")
+    return {
+        "cell": "cmfb",
+        "ports": list(CMFB_PORTS),
+        "unit": {"w_um": spec.unit_w_um, "l_um": spec.unit_l_um, "c_ff": unit_ff},
+        "capacitors": capacitors,
+        "c_f": built,
+        "switches": found,
+    }
+
+
+def build_integrator(spec, ota_record, caparray_record, cmfb_record):
+    unit = rules.mim_capacitance(spec.unit_w_um, spec.unit_l_um)
+    cs = caparray_record["capacitors"]["c1p"]["active"] * unit
+    sizing = switches.size(spec, ota_record["vcmx_v"], cs, cmfb_record["c_f"])
+    cells = {f"switch_{name}": switch_cell(name, gate) for name, gate in sizing.gates.items()}
+    nets = {}
+    for side in SIDES:
+        for kind in specs.CAPACITORS:
+            entry = caparray_record["capacitors"][f"{kind}{side}"]
+            nets[entry["top"]] = f"x{side}" if kind == "cfb" else entry["top"]
+            nets[entry["bottom"]] = f"out{side}" if kind == "cfb" else entry["bottom"]
+    nets["vss"] = "vss"
+    return {
+        "cell": "integrator",
+        "ports": list(INTEGRATOR_PORTS),
+        "inner": list(INNER),
+        "switch_cells": cells,
+        "switches": integrator_switches(),
+        "caparray_nets": [nets[port] for port in caparray_record["ports"]],
+        # the OTA's inn is xp, so CFB from xp to outp closes the loop
+        "ota_nets": {"inp": "xn", "inn": "xp", "outp": "outp", "outn": "outn", "cmc": "cmc", "cmref": "cmref",
+                     "ibias": "ibias", "vdd": "vdd", "vss": "vss"},
+        "cmfb_nets": {port: port for port in CMFB_PORTS},
+        "window_v": [sizing.sweeps[0].volts[0], sizing.sweeps[0].volts[-1]],
+    }
+
+
 def build(spec_path):
     spec = specs.load(spec_path)
+    caparray = build_caparray(spec)
+    ota_record = build_ota(spec)
+    cmfb = build_cmfb(spec)
     return {
         "generator": "polnyq.plan",
         "spec": str(spec_path),
@@ -250,8 +351,10 @@ def build(spec_path):
             "temp_c": [spec.temp_min, spec.temp_max], "vcm_v": spec.vcm,
             "cm_tolerance_v": spec.cm_tolerance,
         },
-        "caparray": build_caparray(spec),
-        "ota": build_ota(spec),
+        "caparray": caparray,
+        "ota": ota_record,
+        "cmfb": cmfb,
+        "integrator": build_integrator(spec, ota_record, caparray, cmfb),
     }
 
 

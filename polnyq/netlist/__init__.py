@@ -42,3 +42,29 @@ def ota(plan_record):
     return TEMPLATES.get_template("ota.spice.j2").render(
         spec=plan_record["spec"], ports=record["ports"], devices=record["devices"], fingers=fingers,
         finger_w=f"{record['finger_w_um']:g}", junction={key: f"{value:g}" for key, value in record["junction"].items()})
+
+
+def switch_cells(plan_record):
+    """Each transmission gate's subcircuit, by cell name."""
+    junction = {key: f"{value:g}" for key, value in plan_record["ota"]["junction"].items()}
+    return {name: TEMPLATES.get_template("switch.spice.j2").render(
+                spec=plan_record["spec"], cell=name, ports=record["ports"], devices=record["devices"],
+                junction=junction)
+            for name, record in plan_record["integrator"]["switch_cells"].items()}
+
+
+def cmfb(plan_record):
+    record = plan_record["cmfb"]
+    return TEMPLATES.get_template("cmfb.spice.j2").render(
+        spec=plan_record["spec"], ports=record["ports"], capacitors=record["capacitors"], switches=record["switches"],
+        w=f"{record['unit']['w_um']:g}", l=f"{record['unit']['l_um']:g}")
+
+
+def integrator(plan_record):
+    record = plan_record["integrator"]
+    ota_ports = plan_record["ota"]["ports"]
+    cmfb_ports = plan_record["cmfb"]["ports"]
+    return TEMPLATES.get_template("integrator.spice.j2").render(
+        spec=plan_record["spec"], ports=record["ports"], caparray_nets=record["caparray_nets"],
+        ota_nets=[record["ota_nets"][port] for port in ota_ports],
+        cmfb_nets=[record["cmfb_nets"][port] for port in cmfb_ports], switches=record["switches"])
