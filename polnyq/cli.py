@@ -63,6 +63,11 @@ def command_size(args):
     return command.run(args)
 
 
+def command_predictions(args):
+    from polnyq import predictions
+    return predictions.run(args.values, args.plan)
+
+
 def command_flicker(args):
     from polnyq.sizing import flicker
     return flicker.main([args.spec, "--tables", args.tables])
@@ -121,6 +126,11 @@ def main(argv=None):
     sub.add_argument("spec")
     sub.add_argument("--tables", default="tables")
     sub.set_defaults(run=command_flicker)
+
+    sub = commands.add_parser("predictions", help="settling and supply predictions against signoff's measured figures")
+    sub.add_argument("values", nargs="?", default="build/signoff/integrator/spec/values.csv")
+    sub.add_argument("--plan", default="build/plan/integrator.json")
+    sub.set_defaults(run=command_predictions)
 
     args = parser.parse_args(argv)
     try:
