@@ -4,7 +4,7 @@ VENV ?= .venv
 BASE_PYTHON ?= python3
 PYTHON ?= $(VENV)/bin/python
 SPEC ?= specs/integrator.toml
-CELLS = caparray ota
+CELLS = caparray ota switch_dump switch_sample switch_cmfb
 SCHEMATICS = caparray ota cmfb integrator switch_dump switch_sample switch_cmfb
 SOURCES = $(shell find polnyq -name '*.py' -o -name '*.j2')
 
@@ -42,6 +42,9 @@ loop: venv
 check-rings: $(GDS)
 	$(PYTHON) -m polnyq check-rings build/gds/caparray.gds caparray
 	$(PYTHON) -m polnyq check-rings build/gds/ota.gds ota
+	$(PYTHON) -m polnyq check-rings build/gds/switch_dump.gds switch_dump
+	$(PYTHON) -m polnyq check-rings build/gds/switch_sample.gds switch_sample
+	$(PYTHON) -m polnyq check-rings build/gds/switch_cmfb.gds switch_cmfb
 
 pictures: doc/caparray.png doc/ota.png
 doc/caparray.png doc/ota.png: doc/%.png: build/gds/%.gds polnyq/layout/render.py

@@ -25,12 +25,14 @@ def command_netlist(args):
 
 def command_layout(args):
     from polnyq import plan
-    from polnyq.layout import caparray, ota
+    from polnyq.layout import caparray, ota, switch
     record = plan.read(args.plan)
     out = Path(args.output)
     out.mkdir(parents=True, exist_ok=True)
     caparray.build(record["caparray"], out / "caparray.gds")
     ota.build(record["ota"], out / "ota.gds")
+    for cell, entry in record["integrator"]["switch_cells"].items():
+        switch.build(entry, out / f"{cell}.gds")
 
 
 def command_merge(args):

@@ -1,6 +1,6 @@
 # Layout of the integrator's cells
 
-Both cells are drawn with klayout.db from the plan record by `polnyq layout`, and both pass signoff's DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction. The pictures are made by `make pictures` (polnyq/layout/render.py) from the GDS of the same build.
+Every cell is drawn with klayout.db from the plan record by `polnyq layout`, and each passes signoff's DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction. The pictures are made by `make pictures` (polnyq/layout/render.py) from the GDS of the same build.
 
 | caparray | ota |
 |---|---|
@@ -85,3 +85,37 @@ The folding node, at tt, from `tests/test_ota_layout.py`. The capacitance is Im(
 | gm1 (mS) | 2.600 | 2.561 | 2.534 |
 
 The extracted capacitance is 3% over the sizing's and the pole 7% under it (the test run of 2026-12-23 on the present layout), inside the 30% that the test holds. In the first layout the extracted folding node carried 0.56 pF of wiring capacitance, and Magic gives each shared strip pd = 10.45 um where the schematic has 0.58 um. We have not split the extracted capacitance into these parts.
+
+## Switches
+
+The three transmission gates of the integrator and the CMFB (switch_dump, switch_sample and switch_cmfb) are drawn by polnyq/layout/switch.py from their records under `integrator.switch_cells`. Each cell holds one nfet array and one pfet array of the same finger rows as the ota, side by side on one diffusion line, with the nfet on the left. The nfet sits in a closed p+ ring tied to vss, and the pfet in its own n-well with an n+ ring tied to vdd. Both rows have their a and b tracks at the same heights, so the two tracks run straight across the cell on met2, a out to a pad on the left edge and b out to a pad on the right edge. Every gate is contacted at the top of its row.
+
+The gate nets and the supplies are vertical met3 straps, 0.8 um wide, that run from the bottom edge to the top edge. Each strap drops through via2 onto the gate channel or is tied to both ring bars of its own array. Cells of one kind stacked in a column with no gap therefore join on, onb, vdd and vss by abutment, and the n-wells of two such cells are then 2 um apart (nwell.8). The a and b pads stop short of the top and bottom edges, so they never touch a neighbour's.
+
+The outline is the hvi layer, which reaches 1 um past the nfet ring and the pfet's n-well on every side. The origin is the lower left corner. With n nfet fingers and m pfet fingers, each of width w:
+
+| figure | value (um) |
+|---|---|
+| width W | 0.95 (n + m) + 13.32 |
+| height H | w + 6.88 |
+| nfet axis xn | 0.475 n + 3.415 |
+| pfet axis xp | 0.95 n + 0.475 m + 9.575 |
+
+The 0.95 um is the finger pitch at L = 0.5 um, and the formulas hold for that length only. Every port is a met3 pin with its label at the pin's centre:
+
+| port | metal | edge | x (um) | y (um) |
+|---|---|---|---|---|
+| a | met3 | left | 0 to 1.2 | 5.79 to 8.29 |
+| b | met3 | right | W - 1.2 to W | 8.59 to 11.09 |
+| on | met3 | bottom and top | xn - 1.05 to xn - 0.25 | 0 to H |
+| vss | met3 | bottom and top | xn + 0.25 to xn + 1.05 | 0 to H |
+| onb | met3 | bottom and top | xp - 1.05 to xp - 0.25 | 0 to H |
+| vdd | met3 | bottom and top | xp + 0.25 to xp + 1.05 | 0 to H |
+
+The y ranges of a and b are those of w = 10 um, where they are the a and b tracks of the rows. `switch.pins(record)` returns the same boxes in nm for any record, and a cell that places switches should take its positions from there.
+
+| cell | nfet x fingers | pfet x fingers | W x H (um) | on, vss, onb, vdd strap left edges (um) |
+|---|---|---|---|---|
+| switch_dump | 4 | 13 | 29.47 x 16.88 | 4.265, 5.565, 18.5, 19.8 |
+| switch_sample | 3 | 10 | 25.67 x 16.88 | 3.79, 5.09, 16.125, 17.425 |
+| switch_cmfb | 1 | 1 | 15.22 x 16.88 | 2.84, 4.14, 9.95, 11.25 |
