@@ -42,11 +42,13 @@ def check(record):
 
     found = {}
     for device in devices:
+        if not isinstance(device, dict) or not isinstance(device.get("name"), str):
+            raise ValueError(f"{name}: every device needs to be a table with a name")
         kind = device.get("kind")
         if kind not in KINDS or KINDS[kind][0] in found:
             raise ValueError(f"{name}: device kinds {[d.get('kind') for d in devices]}, expected one nfet and one pfet")
         family, gate, bulk = KINDS[kind]
-        where = f"{name} {device.get('name', family)}"
+        where = f"{name} {device['name']}"
         count = device.get("fingers")
         if isinstance(count, bool) or not isinstance(count, int) or count < 1:
             raise ValueError(f"{where}: fingers = {count!r}, expected a whole number of at least 1")

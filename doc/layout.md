@@ -92,6 +92,8 @@ The three transmission gates of the integrator and the CMFB (switch_dump, switch
 
 The gate nets and the supplies are vertical met3 straps, 0.8 um wide, that run from the bottom edge to the top edge. Each strap drops through via2 onto the gate channel or is tied to both ring bars of its own array. Cells of one kind stacked in a column with no gap therefore join on, onb, vdd and vss by abutment, and the n-wells of two such cells are then 2 um apart (nwell.8). The a and b pads stop short of the top and bottom edges, so they never touch a neighbour's.
 
+Cells of different kinds must not be stacked with no gap, because their straps lie at different x and the seam then breaks the met3 spacing (switch_dump directly on switch_sample leaves 0.025 um and 0.275 um). A gap of at least 0.3 um between them avoids that, and the straps are then joined by the wiring of the cell above. Any two cells can abut side by side, since a and b lie at the same heights in every kind and the a pad of one cell is 0.3 um from the b pad of its neighbour.
+
 The outline is the hvi layer, which reaches 1 um past the nfet ring and the pfet's n-well on every side. The origin is the lower left corner. With n nfet fingers and m pfet fingers, each of width w:
 
 | figure | value (um) |
@@ -119,3 +121,13 @@ The y ranges of a and b are those of w = 10 um, where they are the a and b track
 | switch_dump | 4 | 13 | 29.47 x 16.88 | 4.265, 5.565, 18.5, 19.8 |
 | switch_sample | 3 | 10 | 25.67 x 16.88 | 3.79, 5.09, 16.125, 17.425 |
 | switch_cmfb | 1 | 1 | 15.22 x 16.88 | 2.84, 4.14, 9.95, 11.25 |
+
+All three cells pass signoff's DRC (the KLayout deck and Magic's full rules) and LVS, and `polnyq check-rings` finds every transistor inside a closed ring of its type. The tests also tile two of each kind in a column, side by side with every other kind, and that array passes DRC. The on-resistance is measured by polnyq/checks/ron.py with both ends of the switch held 1 mV apart across the signal window (0.5 to 2.1 V in 50 mV steps) at ss, 3.0 V and -40, 27 and 85 C, with the gates at the rails. The table gives the largest value of each cell.
+
+| cell | devices in LVS | wiring (fF) | on-resistance, sizing / schematic / extracted (ohm) | limit (ohm) |
+|---|---|---|---|---|
+| switch_dump | 17 | 96.1 | 217.4 / 219.0 / 226.1 | 220.1 |
+| switch_sample | 13 | 81.2 | 284.8 / 287.1 / 294.2 | 300.0 |
+| switch_cmfb | 2 | 37.9 | 2398.6 / 2431.6 / 2473.1 | 8830.0 |
+
+The extracted switch_dump is 2.7% over its limit. The extracted wiring adds 1.7 to 3.2% to each cell, and with its wiring resistors shorted the extracted switch_dump reads exactly its schematic's value. Magic puts 585 ohm on every licon to the 3.3 V p+ diffusion (185 ohm on n+) and each 10 um strip has 28 of them, which by hand count makes about 3 of switch_dump's 7.1 ohm. The met2 tracks, via1 and the diffusion carry the rest. The sizing compares the bare devices with the limit, and it left switch_dump 1.2% of margin. A second met2 track for a and b in the free bands of the diffusion took off only 0.5 ohm and added 10 fF, so it was not kept. The schematic reads about 1% above the sizing, which adds the small-signal gds of single fingers rather than measuring the whole gate.
