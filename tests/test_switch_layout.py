@@ -157,6 +157,15 @@ def changed(record, kind, fingers):
     return record
 
 
+def test_drain_on_b_keeps_the_pins(records, tmp_path):
+    record = copy.deepcopy(records["switch_dump"])
+    for device in record["devices"]:
+        device["drain"], device["source"] = "b", "a"
+    found, outline_ = switch.build(record, tmp_path / "swapped.gds")
+    before, outline_before = switch.pins(records["switch_dump"])
+    assert (found, outline_) == (before, outline_before)
+
+
 @pytest.mark.parametrize("kind, extra", [("pfet", 2), ("nfet", 1), ("nfet", -1)])
 def test_fingers_move_the_drawing(records, tmp_path, kind, extra):
     record = records["switch_sample"]

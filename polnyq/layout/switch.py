@@ -66,10 +66,11 @@ def check(record):
 
 
 def entry(device, family):
-    """The finger array of one device: one island, drain and source strips alternating."""
-    strips = [device["drain"] if index % 2 == 0 else device["source"] for index in range(device["fingers"] + 1)]
+    """The finger array of one device: one island, a and b strips alternating from a."""
+    # Starting from a whichever end is the drain keeps the a track below the b track, where the pins are.
+    strips = ["a" if index % 2 == 0 else "b" for index in range(device["fingers"] + 1)]
     gates = [[device["gate"], device["name"], "top"] for _ in range(device["fingers"])]
-    return {"name": f"{family}", "kind": family, "l_um": device["l_um"], "ring": device["bulk"],
+    return {"name": family, "kind": family, "l_um": device["l_um"], "ring": device["bulk"],
             "rows": [{"islands": [{"strips": strips, "gates": gates}]}]}
 
 
