@@ -1,9 +1,11 @@
-"""polnyq size: the OTA and the capacitors closed together, each value with its equation."""
+"""polnyq size: the OTA and the capacitors closed together, then the switches, each value with its equation."""
 
 import math
 
+from polnyq import plan
 from polnyq import spec as specs
-from polnyq.sizing import capacitors, ktc, ota, trace
+from polnyq.layout import rules
+from polnyq.sizing import capacitors, ktc, ota, switches, trace
 
 
 def corner_table(sizing):
@@ -42,6 +44,31 @@ def half_width_table(sizing):
     return "\n".join(lines)
 
 
+def switch_table(sizing, vdd):
+    """On-resistance of each gate at the window's ends, mid-rail and its worst point, at every temperature."""
+    volts = sizing.sweeps[0].volts
+    low, mid, high = volts[0], vdd / 2, volts[-1]
+    lines = [f"| switch | fingers (n + p) | limit (ohm) | T (C) | {low:g} V (ohm) | {mid:g} V, mid-rail (ohm) "
+             f"| worst point (V) | at the worst point (ohm) | {high:g} V (ohm) | largest at T (ohm) |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for name, gate in sizing.gates.items():
+        for sweep in sizing.sweeps:
+            ohm = switches.on_resistance(sweep, gate.nfet, gate.pfet)
+            largest = max(range(len(ohm)), key=ohm.__getitem__)
+            values = [switches.at(sweep, ohm, v) for v in (low, mid, gate.worst_v, high)]
+            lines.append(f"| switch_{name} | {gate.nfet} + {gate.pfet} | {gate.limit_ohm:.1f} | {sweep.temp_c:g} | "
+                         f"{values[0]:.1f} | {values[1]:.1f} | {gate.worst_v:g} | {values[2]:.1f} | "
+                         f"{values[3]:.1f} | {ohm[largest]:.1f} ({sweep.volts[largest]:g} V) |")
+    return "\n".join(lines)
+
+
+def size_switches(spec, sizing):
+    """The switch sizing at the plan's Cs and CMFB capacitor, keeping a class that misses its limit."""
+    unit = rules.mim_capacitance(spec.unit_w_um, spec.unit_l_um)
+    cs = plan.build_caparray(spec)["capacitors"]["c1p"]["active"] * unit
+    return switches.size(spec, sizing.topology.vcmx, cs, plan.build_cmfb(spec)["c_f"], strict=False)
+
+
 def run(args):
     spec = specs.load(args.spec)
     sizing = ota.size(spec)
@@ -68,14 +95,26 @@ def run(args):
               f"{sizing.headroom_at_vcm * 1e3:.0f} mV; at vcmx it is "
               f"{min(min(item.pair_headroom, item.tail_headroom) for item in sizing.figures) * 1e3:.0f} mV")
     print()
+    gates = size_switches(spec, sizing)
+    print(f"Switches, at {switches.PROCESS} and {spec.vdd_min:g} V over the window:")
+    print(trace.table(gates.results))
+    print()
+    print(switch_table(gates, spec.vdd_min))
+    print()
     print("Equations:")
-    print(trace.equations_text(sizing.results + caps.results))
+    print(trace.equations_text(sizing.results + caps.results + gates.results))
     print()
 
     status = 0
     for miss in sizing.misses:
         print(f"size FAIL: {miss.row} at {miss.corner}: {miss.text}")
         status = 1
+    for gate in gates.misses:
+        print(f"size FAIL: switch_{gate.name}: {gate.worst_ohm:.1f} ohm at {gate.worst_v:g} V, {gate.worst_temp_c:g} C "
+              f"with {gate.nfet} + {gate.pfet} fingers, over its limit of {gate.limit_ohm:.1f} ohm")
+        status = 1
+    if not gates.misses:
+        print("size: every switch holds its on-resistance limit over the window")
     found = capacitors.mismatches(caps)
     for line in found:
         print(f"size MISMATCH: {line}")

@@ -128,6 +128,62 @@ The same transient as the settling test was run once at every corner outside the
 
 At ff the transient with reltol 1e-6 stopped with "timestep too small" at node ibias just after the 10 ps edge, so the ff rows were run with reltol 1e-5. The model reads 2 to 6% long everywhere.
 
+## Switches
+
+Every switch is a CMOS transmission gate of 10 um fingers at L = 0.5 um. The nfet's fingers take the phase on `on` with their bulk at vss, and the pfet's take its complement on `onb` with their well at vdd. There are three gates, each a cell of its own. The sampling switches (`switch_sample`) connect the bottom plates to the inputs and the top plates to vcmx. The dump switches (`switch_dump`) connect the bottom plates to the references and the top plates to the summing nodes, so two of them sit in series with Cs while it dumps. The CMFB's switches (`switch_cmfb`) swap its capacitors between the outputs and the refresh sources.
+
+A gate is weakest at ss and the lowest supply, 3.0 V. Its nfet fades towards the top of the window, and its pfet, whose well sits up to 2.5 V above its source, fades towards the bottom. The tool sweeps one finger of each device at ss and 3.0 V over the signal window at -40 C, 27 C and 85 C, and reads each finger's resistance from its current with 1 mV across it (drain and source at v +- 0.5 mV). The window runs from 0.5 V (the summing nodes at vcmx - 2 cm_tolerance) to 2.1 V (the positive reference plus cm_tolerance) in 10 mV steps. For each gate the tool then takes the fewest fingers in all whose worst on-resistance over the window and the three temperatures stays within the gate's limit, and among equal totals the lowest worst. `polnyq plan` refuses to build when a gate needs more than 40 fingers of a device.
+
+| gate | limit | value | reason |
+|---|---|---|---|
+| dump | dump_switch of the OTA sizing, min(300 ohm, 0.41 ns / Cs) | 220.1 ohm | the step model settles with two of them in the dump path |
+| sample | 300 ohm | 300 ohm | the switch requirement of the plan, at ss, 3.0 V and every temperature |
+| cmfb | 0.25 T_phase / (2 C_cm ln 2000) | 8.83 kohm | the CMFB capacitor (one 186.2 fF unit) must settle to 0.05% through two switches in a quarter of the 100 ns phase |
+
+| name | equation |
+|---|---|
+| switch_window | `v from min(vcmx - 2 cm_tol, vcm - vref/2 - cm_tol) to max(vcmx + 2 cm_tol, vcm + vref/2 + cm_tol)` |
+| switch_finger | `r_f(v, T) = 1 mV / I of one 10 um finger with drain and source at v +- 0.5 mV, ss, vdd_min` |
+| tgate | `R_on(v, T) = 1 / (N_n / r_n(v, T) + N_p / r_p(v, T))` |
+| tgate_fingers | `fewest N_n + N_p with max R_on over the window and T_min, 27 C, T_max <= R_max` |
+| sample_switch | `R_max = 300 ohm` |
+| cmfb_switch | `R_max = share T_phase / (2 C_cm ln(1 / 0.0005)), T_phase = 1 / fs` |
+
+`polnyq size specs/integrator.toml` prints the sizing with the rest and exits with 1 and a `size FAIL: switch_...` line when a gate misses its limit. It printed:
+
+| switch | fingers (n + p) | limit (ohm) | T (C) | 0.5 V (ohm) | 1.5 V, mid-rail (ohm) | worst point (V) | at the worst point (ohm) | 2.1 V (ohm) | largest at T (ohm) |
+|---|---|---|---|---|---|---|---|---|---|
+| switch_dump | 4 + 14 | 220.1 | -40 | 57.3 | 188.9 | 1.66 | 208.4 | 93.1 | 208.4 (1.66 V) |
+| switch_dump | 4 + 14 | 220.1 | 27 | 73.2 | 172.8 | 1.66 | 174.6 | 108.2 | 175.1 (1.69 V) |
+| switch_dump | 4 + 14 | 220.1 | 85 | 88.6 | 166.3 | 1.66 | 164.7 | 119.3 | 170.5 (1.35 V) |
+| switch_sample | 3 + 10 | 300.0 | -40 | 76.3 | 253.8 | 1.67 | 288.5 | 130.4 | 288.5 (1.67 V) |
+| switch_sample | 3 + 10 | 300.0 | 27 | 97.6 | 234.1 | 1.67 | 241.3 | 151.5 | 242.7 (1.71 V) |
+| switch_sample | 3 + 10 | 300.0 | 85 | 118.1 | 226.3 | 1.67 | 227.3 | 167.0 | 229.2 (1.37 V) |
+| switch_cmfb | 1 + 1 | 8830.0 | -40 | 229.0 | 851.9 | 1.75 | 2431.6 | 1303.6 | 2431.6 (1.75 V) |
+| switch_cmfb | 1 + 1 | 8830.0 | 27 | 292.8 | 900.7 | 1.75 | 1906.0 | 1515.4 | 2121.6 (1.82 V) |
+| switch_cmfb | 1 + 1 | 8830.0 | 85 | 354.4 | 945.8 | 1.75 | 1645.0 | 1669.2 | 2024.3 (1.88 V) |
+
+Every gate is worst when cold, a little above mid-rail, where one nfet finger and one pfet finger have about the same resistance. At mid-rail and -40 C the pfet is nearly off (16.7 kohm a finger against 1.14 kohm for the nfet), which is why the gates need about three times as many pfet fingers. Sweeps at -20, 0 and 50 C as well gave a worst that falls steadily with temperature (208.4, 193.9, 184.0, 174.6, 170.6 and 170.5 ohm for the dump gate), so the three temperatures hold it. A 50 mV grid read the dump gate's worst 0.6% low, because the peak falls between its points.
+
+Note that 1/gds of a finger is not its on-resistance. The kit's model places the diffusion resistance outside the BSIM element, so 1/gds reads an on nfet finger about 12 ohm low and an on pfet finger about 42 ohm low. Sized from 1/gds the dump gate came out as 4 + 13 at a predicted 218.6 ohm, and the built gate measured 220.8 ohm, over its limit. The switch on-resistances of the section "kT/C against .noise" come from 1/gds and read low for the same reason.
+
+The CMFB's switches also see the outputs, which can swing to about 2.19 V at ss_3v0 (2.76 Vpp), a little past the window. Above 2.1 V the 1 + 1 gate only gets stronger, because its pfet carries it there, so the window covers them.
+
+`tests/test_switches.py` builds the generated sampling and dump gates as netlisted (build/netlist/switch_sample.spice with 3 + 10 separate kit devices, and switch_dump.spice with 4 + 14) and measures them in ngspice at ss and 3.0 V, with 1 mV across the whole gate. It holds the sizing to the measurement within 5% at mid-rail, at the worst point and at each temperature's own worst.
+
+| gate | T (C) | v (V) | sizing (ohm) | whole gate (ohm) |
+|---|---|---|---|---|
+| switch_sample | -40 | 1.5 | 253.8 | 254.0 |
+| switch_sample | -40 | 1.67 | 288.5 | 288.7 |
+| switch_sample | 85 | 1.5 | 226.3 | 226.3 |
+| switch_sample | 85 | 1.37 | 229.2 | 229.3 |
+| switch_dump | -40 | 1.5 | 188.9 | 189.0 |
+| switch_dump | -40 | 1.66 | 208.4 | 208.6 |
+| switch_dump | 85 | 1.5 | 166.3 | 166.3 |
+| switch_dump | 85 | 1.35 | 170.5 | 170.6 |
+
+The two agree within 0.1% over the whole window. A gate with twice the fingers reads 50% low, and one finger of either device more or less moves the worst point by 7 to 9%, so the 5% limit catches each. Exchanged counts (10 + 3) read only 1.8% low at the worst point, where the two devices' fingers are about equal, but 65% low at mid-rail, which is why the test compares both.
+
 ## Equations
 
 Each name below is the one that the table prints.
@@ -245,4 +301,4 @@ The pfet pair is used because its flicker density is about 8.5 times lower per g
 
 ## Tests
 
-`tests/test_sizing.py` holds the capacitor sizing to hand figures (the textbook Cs with gamma_nf = 0, a fixed-point iteration of the noise equation, the plan's unit capacitance, the white target from the row) and tries each limit just inside and just outside. It runs the ngspice comparisons of kT/C once for the whole module, which takes about 12 s with two runs at a time. `tests/test_ota.py` tries every row that the OTA sizing checks just inside and just past its limit, I_fold at 1.19 and 1.2 I_tail, the worst corner with unequal figures in both orders, a missing and a garbled table, and the command's report and exit code. `tests/test_ota_ngspice.py` and `tests/test_ota_predictions.py` make the ngspice runs of the section "Predictions against ngspice". `tests/test_spec.py` covers the spec's keys, including a missing key, a negative noise target, an OSR of 0 and temperatures just outside the kit's range.
+`tests/test_sizing.py` holds the capacitor sizing to hand figures (the textbook Cs with gamma_nf = 0, a fixed-point iteration of the noise equation, the plan's unit capacitance, the white target from the row) and tries each limit just inside and just outside. It runs the ngspice comparisons of kT/C once for the whole module, which takes about 12 s with two runs at a time. `tests/test_ota.py` tries every row that the OTA sizing checks just inside and just past its limit, I_fold at 1.19 and 1.2 I_tail, the worst corner with unequal figures in both orders, a missing and a garbled table, and the command's report and exit code. `tests/test_ota_ngspice.py` and `tests/test_ota_predictions.py` make the ngspice runs of the section "Predictions against ngspice". `tests/test_switches.py` tries the switch sizing on made-up sweeps (a limit just inside and just past, the worst point in both orders of temperature and voltage, a window that misses mid-rail, a garbled, short or misaligned sweep, a non-positive conductance, a missing ngspice or model library) and makes the ngspice runs of the section "Switches". `tests/test_spec.py` covers the spec's keys, including a missing key, a negative noise target, an OSR of 0 and temperatures just outside the kit's range.
