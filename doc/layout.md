@@ -1,6 +1,6 @@
 # Layout of the integrator's cells
 
-Both cells are drawn with klayout.db from the plan record by `polnyq layout`, and both pass signoff's DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction. The pictures are made by `make pictures` (polnyq/layout/render.py) from the GDS of the same build.
+Every cell is drawn with klayout.db from the plan record by `polnyq layout`, and each passes signoff's DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction. The pictures are made by `make pictures` (polnyq/layout/render.py) from the GDS of the same build.
 
 | caparray | ota |
 |---|---|
@@ -85,3 +85,49 @@ The folding node, at tt, from `tests/test_ota_layout.py`. The capacitance is Im(
 | gm1 (mS) | 2.600 | 2.561 | 2.534 |
 
 The extracted capacitance is 3% over the sizing's and the pole 7% under it (the test run of 2026-12-23 on the present layout), inside the 30% that the test holds. In the first layout the extracted folding node carried 0.56 pF of wiring capacitance, and Magic gives each shared strip pd = 10.45 um where the schematic has 0.58 um. We have not split the extracted capacitance into these parts.
+
+## Switches
+
+The three transmission gates of the integrator and the CMFB (switch_dump, switch_sample and switch_cmfb) are drawn by polnyq/layout/switch.py from their records under `integrator.switch_cells`. Each cell holds one nfet array and one pfet array of the same finger rows as the ota, side by side on one diffusion line, with the nfet on the left. The nfet sits in a closed p+ ring tied to vss, and the pfet in its own n-well with an n+ ring tied to vdd. Both rows have their a and b tracks at the same heights, so the two tracks run straight across the cell on met2, a out to a pad on the left edge and b out to a pad on the right edge. Every gate is contacted at the top of its row.
+
+The gate nets and the supplies are vertical met3 straps, 0.8 um wide, that run from the bottom edge to the top edge. Each strap drops through via2 onto the gate channel or is tied to both ring bars of its own array. Cells of one kind stacked in a column with no gap therefore join on, onb, vdd and vss by abutment, and the n-wells of two such cells are then 2 um apart (nwell.8). The a and b pads stop short of the top and bottom edges, so they never touch a neighbour's.
+
+Cells of different kinds must not be stacked with no gap, because their straps lie at different x and the seam then breaks the met3 spacing (switch_dump directly on switch_sample leaves 0.025 um and 0.275 um). A gap of at least 0.3 um between them avoids that, and the straps are then joined by the wiring of the cell above. Any two cells can abut side by side, since a and b lie at the same heights in every kind and the a pad of one cell is 0.3 um from the b pad of its neighbour.
+
+The outline is the hvi layer, which reaches 1 um past the nfet ring and the pfet's n-well on every side. The origin is the lower left corner. With n nfet fingers and m pfet fingers, each of width w:
+
+| figure | value (um) |
+|---|---|
+| width W | 0.95 (n + m) + 13.32 |
+| height H | w + 6.88 |
+| nfet axis xn | 0.475 n + 3.415 |
+| pfet axis xp | 0.95 n + 0.475 m + 9.575 |
+
+The 0.95 um is the finger pitch at L = 0.5 um, and the formulas hold for that length only. Every port is a met3 pin with its label at the pin's centre:
+
+| port | metal | edge | x (um) | y (um) |
+|---|---|---|---|---|
+| a | met3 | left | 0 to 1.2 | 5.79 to 8.29 |
+| b | met3 | right | W - 1.2 to W | 8.59 to 11.09 |
+| on | met3 | bottom and top | xn - 1.05 to xn - 0.25 | 0 to H |
+| vss | met3 | bottom and top | xn + 0.25 to xn + 1.05 | 0 to H |
+| onb | met3 | bottom and top | xp - 1.05 to xp - 0.25 | 0 to H |
+| vdd | met3 | bottom and top | xp + 0.25 to xp + 1.05 | 0 to H |
+
+The y ranges of a and b are those of w = 10 um, where they are the a and b tracks of the rows. `switch.pins(record)` returns the same boxes in nm for any record, and a cell that places switches should take its positions from there.
+
+| cell | nfet x fingers | pfet x fingers | W x H (um) | on, vss, onb, vdd strap left edges (um) |
+|---|---|---|---|---|
+| switch_dump | 4 | 13 | 29.47 x 16.88 | 4.265, 5.565, 18.5, 19.8 |
+| switch_sample | 3 | 10 | 25.67 x 16.88 | 3.79, 5.09, 16.125, 17.425 |
+| switch_cmfb | 1 | 1 | 15.22 x 16.88 | 2.84, 4.14, 9.95, 11.25 |
+
+All three cells pass signoff's DRC (the KLayout deck and Magic's full rules) and LVS, and `polnyq check-rings` finds every transistor inside a closed ring of its type. The tests also tile two of each kind in a column, side by side with every other kind, and that array passes DRC. The on-resistance is measured by polnyq/checks/ron.py with both ends of the switch held 1 mV apart across the signal window (0.5 to 2.1 V in 50 mV steps) at ss, 3.0 V and -40, 27 and 85 C, with the gates at the rails. The table gives the largest value of each cell.
+
+| cell | devices in LVS | wiring (fF) | on-resistance, sizing / schematic / extracted (ohm) | limit (ohm) |
+|---|---|---|---|---|
+| switch_dump | 17 | 96.1 | 217.4 / 219.0 / 226.1 | 220.1 |
+| switch_sample | 13 | 81.2 | 284.8 / 287.1 / 294.2 | 300.0 |
+| switch_cmfb | 2 | 37.9 | 2398.6 / 2431.6 / 2473.1 | 8830.0 |
+
+The extracted switch_dump is 2.7% over its limit. The extracted wiring adds 1.7 to 3.2% to each cell, and with its wiring resistors shorted the extracted switch_dump reads exactly its schematic's value. Magic puts 585 ohm on every licon to the 3.3 V p+ diffusion (185 ohm on n+) and each 10 um strip has 28 of them, which by hand count makes about 3 of switch_dump's 7.1 ohm. The met2 tracks, via1 and the diffusion carry the rest. The sizing compares the bare devices with the limit, and it left switch_dump 1.2% of margin. A second met2 track for a and b in the free bands of the diffusion took off only 0.5 ohm and added 10 fF, so it was not kept. The schematic reads about 1% above the sizing, which adds the small-signal gds of single fingers rather than measuring the whole gate.
