@@ -9,8 +9,9 @@ from polnyq import devices, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
-OTA = ROOT / "build" / "netlist" / "ota.spice"
-CAPARRAY = ROOT / "build" / "netlist" / "caparray.spice"
+NETLISTS = ROOT / "build" / "netlist"
+OTA = NETLISTS / "ota.spice"
+CAPARRAY = NETLISTS / "caparray.spice"
 TIMEOUT_S = 900
 
 
@@ -20,7 +21,8 @@ def deck(bench, corner="tt", keep=lambda line: True, source=None):
     lines = Path(source or BENCHES / f"{bench}.sp").read_text().split("\n")
     head = [f"* {bench} at {corner}, {found.vdd:g} V, {found.temp:g} C",
             f".lib {ngspice.model_library(devices.DeviceError)} {found.process}", f".temp {found.temp:g}",
-            f".include {OTA}", f".include {CAPARRAY}"]
+            f".param vdd={found.vdd:g}"]
+    head += [f".include {path}" for path in sorted(NETLISTS.glob("*.spice"))]
     body = [line.replace("{vdd}", f"{found.vdd:g}") for line in lines[1:] if keep(line)]
     return "\n".join(head + body) + "\n"
 

@@ -6,6 +6,8 @@ Its first cell is `caparray`, the MIM array of that integrator: C1, C2 and CFB o
 
 The second cell is `ota`, the integrator's fully differential folded cascode with a pfet input pair and its wide-swing bias generator fed from a 10 uA `ibias`. `polnyq size` sizes it together with the capacitors from the device tables in tables/, and the plan record holds every device's fingers, W and L, from which its schematic is written. Its layout is a stack of interdigitated finger arrays, each row of fingers inside its own cell of a tap-ring ladder, joined by met3 risers that are mirror images about the input pair's axis. signoff extracts it with wire resistance and runs its loop-gain and swing rows on the extracted netlist at all seven corners. doc/sizing.md gives the design and its figures, and doc/layout.md the layout of both cells.
 
+The integrator itself is the cell `integrator`. It holds the array, the OTA, the switched-capacitor CMFB (`cmfb`, two MIM units a side that swap between the outputs and a refresh against vcm and `cmref` on every phase) and sixteen CMOS transmission gates on the sampling capacitors (`switch_dump` in the charge-dump path, `switch_sample` on the input and vcmx side). The CMFB has sixteen smaller ones (`switch_cmfb`). `polnyq plan` sizes all three from ngspice sweeps of one finger at ss, 3.0 V and over temperature. Bottom-plate sampling is used, so the switches on the capacitors' top plates run on the early phases. The settling bench drives the eight phases of the 5 MHz master clock and measures both steps of (u - y), the output common mode and the supply current on the extracted block.
+
 ## Set-up
 
 On a fresh machine with the tools below, from the repository's root:
@@ -34,6 +36,7 @@ The Python packages are numpy, scipy, sympy, jinja2, klayout (for `klayout.db`),
 | `polnyq size SPEC` | the folded-cascode OTA and its bias generator, then Cs and CFB from kT/C with the OTA's noise, each value with its equation, the figures at every corner and the W/2 case; fails naming the row and corner of a miss; `--noise` compares kT/C with ngspice .noise |
 | `polnyq tables` | sweeps the 3.3 V devices at the seven corners and the two crossings into tables/, gate sweeps at vdd/2 and Vds sweeps with body bias (`make tables`) |
 | `polnyq flicker SPEC` | input pair area and device type from the flicker budget |
+| `polnyq predictions [VALUES]` | the step model's settling times and the predicted supply current against signoff's figures of the extracted integrator (`spec/values.csv`); fails when ss_3v0 is more than 30% (settling) or 10% (supply) off. `.ci/run` runs it after signoff |
 
 ## Layout
 
@@ -44,7 +47,7 @@ The Python packages are numpy, scipy, sympy, jinja2, klayout (for `klayout.db`),
 | specs/ | the modulator spec |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | netlists/ | committed generated SPICE of each cell (`caparray`, `ota`), held equal to the rebuilt one |
-| benches/ | ngspice testbenches that signoff runs (loopgain, and swing as one slow transient ramp) and their post script |
+| benches/ | ngspice testbenches that signoff runs (loopgain, swing as one slow transient ramp, settling of the whole integrator) and their post scripts |
 | tests/ | pytest; cases/ for own inputs, faults/ for planted-fault patches |
 | doc/ | design notes (loop, sizing, layout), the CI budget, the cells' pictures and the review table |
 | studies/ | short decks that check a case of the plan, with their results |
