@@ -276,13 +276,7 @@ def test_extracted_fingers(records, extracted, name):
 
 # on-resistance with the wiring
 
-WIRING_MISS = ("switch_dump extracted reads 226.1 ohm at its worst point (ss, 3.0 V, -40 C, 1.7 V), 7.1 ohm over its "
-               "schematic (219.0 ohm). The sizing left 2.7 ohm under the 220.1 ohm limit for contacts and wiring, "
-               "and a second met2 track for a and b took off only 0.5 ohm")
-
-
-@pytest.mark.parametrize("name", [pytest.param("switch_dump", marks=pytest.mark.xfail(strict=True, reason=WIRING_MISS)),
-                                  "switch_sample", "switch_cmfb"])
+@pytest.mark.parametrize("name", ["switch_dump", "switch_sample", "switch_cmfb"])
 def test_extracted_on_resistance_holds_the_limit(records, extracted, name):
     whole = plan.read(PLAN)
     spec = specs.load(ROOT / whole["spec"])

@@ -41,7 +41,7 @@ def test_unusable_limit_fails(limit):
 def test_empty_window_fails():
     with pytest.raises(ron.OnResistanceError):
         ron.window(2.1, 0.5)
-    assert ron.window(0.5, 0.6) == VOLTS
+    assert ron.window(0.5, 0.6, 0.05) == VOLTS
 
 
 # sweep files

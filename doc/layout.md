@@ -118,16 +118,16 @@ The y ranges of a and b are those of w = 10 um, where they are the a and b track
 
 | cell | nfet x fingers | pfet x fingers | W x H (um) | on, vss, onb, vdd strap left edges (um) |
 |---|---|---|---|---|
-| switch_dump | 4 | 13 | 29.47 x 16.88 | 4.265, 5.565, 18.5, 19.8 |
+| switch_dump | 4 | 14 | 30.42 x 16.88 | 4.265, 5.565, 18.975, 20.275 |
 | switch_sample | 3 | 10 | 25.67 x 16.88 | 3.79, 5.09, 16.125, 17.425 |
 | switch_cmfb | 1 | 1 | 15.22 x 16.88 | 2.84, 4.14, 9.95, 11.25 |
 
-All three cells pass signoff's DRC (the KLayout deck and Magic's full rules) and LVS, and `polnyq check-rings` finds every transistor inside a closed ring of its type. The tests also tile two of each kind in a column, side by side with every other kind, and that array passes DRC. The on-resistance is measured by polnyq/checks/ron.py with both ends of the switch held 1 mV apart across the signal window (0.5 to 2.1 V in 50 mV steps) at ss, 3.0 V and -40, 27 and 85 C, with the gates at the rails. The table gives the largest value of each cell.
+All three cells pass signoff's DRC (the KLayout deck and Magic's full rules) and LVS, and `polnyq check-rings` finds every transistor inside a closed ring of its type. The tests also tile two of each kind in a column, side by side with every other kind, and that array passes DRC. The on-resistance is measured by polnyq/checks/ron.py with both ends of the switch held 1 mV apart across the signal window (0.5 to 2.1 V in 10 mV steps) at ss, 3.0 V and -40, 27 and 85 C, with the gates at the rails. The table gives the largest value of each cell.
 
 | cell | devices in LVS | wiring (fF) | on-resistance, sizing / schematic / extracted (ohm) | limit (ohm) |
 |---|---|---|---|---|
-| switch_dump | 17 | 96.1 | 217.4 / 219.0 / 226.1 | 220.1 |
-| switch_sample | 13 | 81.2 | 284.8 / 287.1 / 294.2 | 300.0 |
-| switch_cmfb | 2 | 37.9 | 2398.6 / 2431.6 / 2473.1 | 8830.0 |
+| switch_dump | 18 | 100.6 | 208.4 / 208.6 / 214.6 | 220.1 |
+| switch_sample | 13 | 81.2 | 288.5 / 288.7 / 296.2 | 300.0 |
+| switch_cmfb | 2 | 37.9 | 2431.6 / 2431.6 / 2473.1 | 8830.0 |
 
-The extracted switch_dump is 2.7% over its limit. The extracted wiring adds 1.7 to 3.2% to each cell, and with its wiring resistors shorted the extracted switch_dump reads exactly its schematic's value. Magic puts 585 ohm on every licon to the 3.3 V p+ diffusion (185 ohm on n+) and each 10 um strip has 28 of them, which by hand count makes about 3 of switch_dump's 7.1 ohm. The met2 tracks, via1 and the diffusion carry the rest. The sizing compares the bare devices with the limit, and it left switch_dump 1.2% of margin. A second met2 track for a and b in the free bands of the diffusion took off only 0.5 ohm and added 10 fF, so it was not kept. The schematic reads about 1% above the sizing, which adds the small-signal gds of single fingers rather than measuring the whole gate.
+The extracted wiring adds 1.7 to 2.9% to each cell, and with its wiring resistors shorted an extracted switch reads its schematic's value. Magic puts 585 ohm on every licon to the 3.3 V p+ diffusion (185 ohm on n+) and each 10 um strip has 28 of them, which by hand count makes about half of switch_dump's 6.1 ohm. The met2 tracks, via1 and the diffusion carry the rest. The sizing compares the bare gate with the limit, and the dump gate keeps 5.5 ohm (2.5%) under it after extraction. The first dump gate, 4 + 13 fingers sized from 1/gds, read 226.1 ohm extracted, over the limit. A second met2 track for a and b in the free bands of the diffusion took off only 0.5 ohm there and added 10 fF, so it was not kept. The figures above are from `polnyq/checks/ron.py` on the schematic and on signoff's extraction of 2026-12-24.
