@@ -4,7 +4,7 @@ VENV ?= .venv
 BASE_PYTHON ?= python3
 PYTHON ?= $(VENV)/bin/python
 SPEC ?= specs/integrator.toml
-CELLS = caparray ota switch_dump switch_sample switch_cmfb
+CELLS = caparray ota switch_dump switch_sample switch_cmfb cmfb
 SCHEMATICS = caparray ota cmfb integrator switch_dump switch_sample switch_cmfb
 SOURCES = $(shell find polnyq -name '*.py' -o -name '*.j2')
 
@@ -45,6 +45,7 @@ check-rings: $(GDS)
 	$(PYTHON) -m polnyq check-rings build/gds/switch_dump.gds switch_dump
 	$(PYTHON) -m polnyq check-rings build/gds/switch_sample.gds switch_sample
 	$(PYTHON) -m polnyq check-rings build/gds/switch_cmfb.gds switch_cmfb
+	$(PYTHON) -m polnyq check-rings build/gds/cmfb.gds cmfb
 
 pictures: doc/caparray.png doc/ota.png
 doc/caparray.png doc/ota.png: doc/%.png: build/gds/%.gds polnyq/layout/render.py

@@ -25,7 +25,7 @@ def command_netlist(args):
 
 def command_layout(args):
     from polnyq import plan
-    from polnyq.layout import caparray, ota, switch
+    from polnyq.layout import caparray, cmfb, ota, switch
     record = plan.read(args.plan)
     out = Path(args.output)
     out.mkdir(parents=True, exist_ok=True)
@@ -33,6 +33,7 @@ def command_layout(args):
     ota.build(record["ota"], out / "ota.gds")
     for cell, entry in record["integrator"]["switch_cells"].items():
         switch.build(entry, out / f"{cell}.gds")
+    cmfb.build(record["cmfb"], record["integrator"]["switch_cells"], out / "cmfb.gds")
 
 
 def command_merge(args):
