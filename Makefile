@@ -47,8 +47,8 @@ check-rings: $(GDS)
 	$(PYTHON) -m polnyq check-rings build/gds/switch_cmfb.gds switch_cmfb
 	$(PYTHON) -m polnyq check-rings build/gds/cmfb.gds cmfb
 
-pictures: doc/caparray.png doc/ota.png
-doc/caparray.png doc/ota.png: doc/%.png: build/gds/%.gds polnyq/layout/render.py
+pictures: doc/caparray.png doc/ota.png doc/cmfb.png
+doc/caparray.png doc/ota.png doc/cmfb.png: doc/%.png: build/gds/%.gds polnyq/layout/render.py
 	$(PYTHON) -m polnyq.layout.render $< $* $@
 
 tables: venv

@@ -47,7 +47,6 @@ EDGE_CMREF_LANE = (200, 1000)
 JOIN = (0, 650)               # cmc join under the ring's down strips, and the cmc pins' height
 BUS = 1000
 BUS_SPACE = 400
-BAND_CLEAR = 600              # switches' top edge to the first bus
 PIN = 1000
 VIA3_PITCH = rules.VIA3_1 + rules.VIA3_2
 VIA3_MARGIN = 90              # via3.4 and Magic's extra 0.03 um of met3 in one direction
@@ -79,14 +78,15 @@ def span(centre, lane, sign=1):
 
 class Floorplan:
     def __init__(self, record, switch_record):
-        self.record = record
         self.capacitors = self.check_capacitors(record)
-        self.width = size_nm(record["unit"]["w_um"], "unit width")
-        self.length = size_nm(record["unit"]["l_um"], "unit length")
+        unit = record.get("unit") if isinstance(record.get("unit"), dict) else {}
+        self.width = size_nm(unit.get("w_um"), "unit width")
+        self.length = size_nm(unit.get("l_um"), "unit length")
         pins, (self.cell_w, self.cell_h) = switch.pins(switch_record)
         self.switch_cell = switch_record["cell"]
         self.pins = {pin.net: pin.box for pin in pins}
         self.placements = self.place(record)
+        self.nets = self.junction_nets()
 
         # unit rows from the frame's bottom edge, one unit under each switch column
         e, extension = rules.CAPM_3, caparray.EXTENSION
@@ -98,9 +98,11 @@ class Floorplan:
         if self.gap < need:
             raise ValueError(f"cmfb: units of {self.width / 1000:g} um under switches {self.cell_w / 1000:g} um wide "
                              f"leave {self.gap / 1000:g} um between them, under the {need / 1000:g} um the lanes need")
-        if self.gap > min(self.width, self.length):
-            raise ValueError(f"cmfb: the {self.gap / 1000:g} um between units is more than a unit's side, "
-                             f"so units would not face their neighbours")
+        # check-rings takes a unit as faced only across a gap no wider than the facing edge is long
+        for between, edge, what in ((self.gap, self.length, "columns"), (ROW_GAP, self.width, "rows")):
+            if between > edge:
+                raise ValueError(f"cmfb: the {between / 1000:g} um between unit {what} is more than the "
+                                 f"{edge / 1000:g} um edge that faces across it, so units would not face their neighbours")
         self.bank_y = [self.block_top + BANK_GAP + row * self.cell_h for row in range(2)]
         self.bank_top = self.bank_y[1] + self.cell_h
 
@@ -111,6 +113,8 @@ class Floorplan:
         if not isinstance(capacitors, dict) or set(capacitors) != expected:
             raise ValueError(f"cmfb: capacitors {sorted(capacitors or [])}, expected {sorted(expected)}")
         for name, entry in capacitors.items():
+            if not isinstance(entry, dict):
+                raise ValueError(f"cmfb: {name} is not a table")
             if entry.get("units") != 1:
                 raise ValueError(f"cmfb: {name} has {entry.get('units')!r} units, and the cell holds exactly one a capacitor")
             if not entry.get("top") or not entry.get("bottom") or entry["top"] == entry["bottom"]:
@@ -138,7 +142,7 @@ class Floorplan:
                         raise ValueError(f"cmfb: switch {entry.get('name')} is a {entry.get('cell')!r}, "
                                          f"expected {self.switch_cell}")
                     column = self.column(side, position)
-                    placements.append(Placement(entry["name"], column, row, column % 2 == 0, a, b,
+                    placements.append(Placement(entry.get("name"), column, row, column % 2 == 0, a, b,
                                                 entry.get("on"), entry.get("onb")))
         if len(placements) != len(record.get("switches", [])):
             raise ValueError(f"cmfb: the record has {len(record['switches'])} switches, the cell places "
@@ -177,6 +181,13 @@ class Floorplan:
                 if found.setdefault((p.row, index), net) != net:
                     raise ValueError(f"cmfb: {found[p.row, index]} and {net} meet at junction {index} of row {p.row}")
         return found
+
+    def expect(self, row, index, net):
+        """The pad at a junction, once it is found to carry net."""
+        found = self.nets.get((row, index))
+        if found != net:
+            raise ValueError(f"cmfb: the lane of {net} reaches {found} at junction {index} of row {row}")
+        return self.pad(row, index)
 
     def straps(self):
         """(net, left, right) of every strap, columns left to right."""
@@ -237,8 +248,9 @@ def draw_capacitors(canvas, plan):
     for column in range(1, COLUMNS - 1):
         if column not in active:
             x, y = plan.unit_x(column), plan.rows_y[1]
-            canvas.box(rules.MET3, x + STUB, y + l, x + w - STUB, above)
-            canvas.box(rules.MET4, x + STUB, y + l - PLATE_INSET, x + w - STUB, above + PLATE_INSET)
+            left, right = x + rules.GRID * (w // (4 * rules.GRID)), x + w - rules.GRID * (w // (4 * rules.GRID))
+            canvas.box(rules.MET3, left, y + l, right, above)
+            canvas.box(rules.MET4, left, y + l - PLATE_INSET, right, above + PLATE_INSET)
 
     # vss frame under the ring dummies' strips
     left = plan.unit_x(0) - e - caparray.EXTENSION
@@ -259,14 +271,14 @@ def draw_capacitors(canvas, plan):
         low, high = span(x, BOTTOM_LANE, sign)
         plate_edge = near_edge - sign * e + sign * STUB_END
         canvas.box(rules.MET3, min(low, high, plate_edge), y + 500, max(low, high, plate_edge), y + 500 + STUB)
-        pad = plan.pad(0, gap)
+        pad = plan.expect(0, gap, entry["bottom"])
         canvas.box(rules.MET3, low, y + 500, high, pad[3])
         label(canvas, rules.MET3, entry["bottom"], (low + high) // 2, y + 500 + STUB // 2)
 
         low, high = span(x, TOP_LANE, sign)
         plate_edge = near_edge + sign * (PLATE_INSET + STUB_END)
         canvas.box(rules.MET4, min(low, plate_edge), y + l - 500 - STUB, max(high, plate_edge), y + l - 500)
-        pad = plan.pad(1, gap)
+        pad = plan.expect(1, gap, entry["top"])
         canvas.box(rules.MET4, low, y + l - 500 - STUB, high, pad[3])
         land(canvas, pad, low, high)
         label(canvas, rules.MET4, entry["top"], (low + high) // 2, y + l - 500 - STUB // 2)
@@ -307,11 +319,11 @@ def draw_outputs(canvas, plan, pins):
         x = plan.junction(gap)
         net = SIGNALS["bottom"]["serve"].format(side=side)
         low, high = span(x, OUT_LANE)
-        canvas.box(rules.MET3, low, 0, high, plan.pad(0, gap)[3])
+        canvas.box(rules.MET3, low, 0, high, plan.expect(0, gap, net)[3])
         pins.append((rules.MET3, net, low, 0, high, JOIN[1]))
 
         low, high = span(x, CMC_LANE, sign)
-        pad = plan.pad(1, gap)
+        pad = plan.expect(1, gap, "cmc")
         canvas.box(rules.MET4, low, JOIN[0], high, pad[3])
         land(canvas, pad, low, high)
         canvas.box(rules.MET3, low, JOIN[0], high, JOIN[1])
@@ -328,9 +340,9 @@ def draw_refresh(canvas, plan):
         x, sign = plan.junction(index), -1 if index == COLUMNS else 1
         cmref = span(x, CMREF_LANE if 0 < index < COLUMNS else EDGE_CMREF_LANE, sign)
         vcm = span(x, VCM_LANE, sign)
-        found.append(("cmref", *cmref, plan.pad(1, index)[1]))
+        found.append(("cmref", *cmref, plan.expect(1, index, "cmref")[1]))
 
-        pad = plan.pad(0, index)
+        pad = plan.expect(0, index, "vcm")
         canvas.box(rules.MET3, min(pad[0], vcm[0]), pad[1], max(pad[2], vcm[1]), pad[3])
         found.append(("vcm", *vcm, pad[1]))
     return found
@@ -340,9 +352,11 @@ def draw_band(canvas, plan, risers, pins):
     """Horizontal met4 buses over vertical met3, the leftmost vertical of each net up to a pin at the top edge."""
     clocks = sorted({net for p in plan.placements for net in (p.on, p.onb)})
     nets = list(SUPPLIES) + ["cmref", "vcm"] + clocks
+    # the lower buses lie over the upper row, clear of its pads' landings
+    start = plan.bank_y[1] + max(plan.pins[net][3] for net in ("a", "b")) + BUS_SPACE
     buses = {}
     for index, net in enumerate(nets):
-        bottom = plan.bank_top + BAND_CLEAR + index * (BUS + BUS_SPACE)
+        bottom = start + index * (BUS + BUS_SPACE)
         buses[net] = (bottom, bottom + BUS)
     plan.band_top = buses[nets[-1]][1] + BUS_SPACE + PIN
 
@@ -352,9 +366,10 @@ def draw_band(canvas, plan, risers, pins):
             raise ValueError(f"cmfb: nothing reaches the {net} bus")
         bottom, top = buses[net]
         canvas.box(rules.MET4, mine[0][1], bottom, mine[-1][2], top)
-        for order, (_, left, right, start) in enumerate(mine):
+        for order, (_, left, right, begin) in enumerate(mine):
             end = plan.band_top if order == 0 else top
-            canvas.box(rules.MET3, left, start, right, end)
+            if end > begin:
+                canvas.box(rules.MET3, left, begin, right, end)
             via3(canvas, left, bottom, right, top)
         pins.append((rules.MET3, net, mine[0][1], plan.band_top - PIN, mine[0][2], plan.band_top))
 
@@ -367,7 +382,6 @@ def build(record, switch_cells, path):
     switch_record = switch_cells[names[0]]
     plan = Floorplan(record, switch_record)
     canvas = Canvas(record["cell"])
-    plan.junction_nets()
     draw_capacitors(canvas, plan)
     place_switches(canvas, plan, switch_record)
     pins = []
@@ -381,7 +395,7 @@ def build(record, switch_cells, path):
         risers.append((net, left, right, plan.bank_top))
     draw_band(canvas, plan, risers, pins)
 
-    ports = set(record["ports"])
+    ports = set(record.get("ports", []))
     named = {pin[1] for pin in pins}
     if named != ports:
         raise ValueError(f"cmfb: pins for {sorted(named)}, but the record's ports are {sorted(ports)}")
