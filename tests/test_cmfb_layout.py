@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from polnyq import plan
+from polnyq import cli, plan
 from polnyq.checks.rings import check_rings
 from polnyq.layout import cmfb, rules
 
@@ -133,6 +133,13 @@ def test_sides_are_mirror_images(drawn):
                 assert (n_name + name[len(p_name):], width - x, y) in texts, name
     units = [unit.box for unit in check_rings(drawn[1], "cmfb").units]
     assert {(b.left, b.bottom) for b in units} == {(width - b.right, b.bottom) for b in units}
+
+
+def test_polnyq_layout_writes_the_cell(tmp_path):
+    assert not cli.main(["layout", str(PLAN), "-o", str(tmp_path)])
+    layout = kdb.Layout()
+    layout.read(str(tmp_path / "cmfb.gds"))
+    assert [cell.name for cell in layout.top_cells()] == ["cmfb"]
 
 
 # limits

@@ -30,12 +30,13 @@ UNIT_COLUMN = {"a": 1, "b": 2}
 GAP = {"a": 1, "b": 3}
 
 ROW_GAP = caparray.GAP_X + 2 * rules.CAPM_3
-BANK_GAP = rules.MET3_WIDE_SPACING
+BANK_GAP = rules.MET3_WIDE_SPACING   # ring strips to the switches' straps
 STUB = 1000
 STUB_END = 100                # into the plate it leaves
 PLATE_INSET = 200
 
-# lanes, nm from the column junction, positive towards the unit the lane serves
+# lanes in nm from their column junction, towards the unit for a plate's lane and otherwise
+# towards the centre on the p side, mirrored on the n side
 TOP_LANE = (700, 1700)
 BOTTOM_LANE = (-1200, -200)
 OUT_LANE = (-500, 500)
