@@ -107,6 +107,15 @@ class Floorplan:
         self.bank_y = [self.block_top + BANK_GAP + row * self.cell_h for row in range(2)]
         self.bank_top = self.bank_y[1] + self.cell_h
 
+        # the lower buses lie over the upper row, clear of its pads' landings
+        clocks = sorted({net for p in self.placements for net in (p.on, p.onb)})
+        start = self.bank_y[1] + max(self.pins[net][3] for net in ("a", "b")) + BUS_SPACE
+        self.buses = {}
+        for index, net in enumerate(list(SUPPLIES) + ["cmref", "vcm"] + clocks):
+            bottom = start + index * (BUS + BUS_SPACE)
+            self.buses[net] = (bottom, bottom + BUS)
+        self.band_top = bottom + BUS + BUS_SPACE + PIN
+
     @staticmethod
     def check_capacitors(record):
         capacitors = record.get("capacitors")
@@ -351,21 +360,10 @@ def draw_refresh(canvas, plan):
 
 def draw_band(canvas, plan, risers, pins):
     """Horizontal met4 buses over vertical met3, the leftmost vertical of each net up to a pin at the top edge."""
-    clocks = sorted({net for p in plan.placements for net in (p.on, p.onb)})
-    nets = list(SUPPLIES) + ["cmref", "vcm"] + clocks
-    # the lower buses lie over the upper row, clear of its pads' landings
-    start = plan.bank_y[1] + max(plan.pins[net][3] for net in ("a", "b")) + BUS_SPACE
-    buses = {}
-    for index, net in enumerate(nets):
-        bottom = start + index * (BUS + BUS_SPACE)
-        buses[net] = (bottom, bottom + BUS)
-    plan.band_top = buses[nets[-1]][1] + BUS_SPACE + PIN
-
-    for net in nets:
+    for net, (bottom, top) in plan.buses.items():
         mine = sorted((r for r in risers if r[0] == net), key=lambda r: r[1])
         if not mine:
             raise ValueError(f"cmfb: nothing reaches the {net} bus")
-        bottom, top = buses[net]
         canvas.box(rules.MET4, mine[0][1], bottom, mine[-1][2], top)
         for order, (_, left, right, begin) in enumerate(mine):
             end = plan.band_top if order == 0 else top
