@@ -113,13 +113,19 @@ def test_every_port_is_a_pin_on_its_edge(records, drawn):
     record, _ = records
     _, _, layout, cell = drawn
     found = pin_shapes(layout, cell)
-    assert {name for name, _ in found} == set(record["ports"])
     box = cell.bbox()
+    edges = {}
     for name, pin in found:
+        assert box.bottom in (pin.bottom, pin.top) or box.top in (pin.bottom, pin.top), name
+        edges.setdefault(name, set()).add("bottom" if pin.bottom == box.bottom else "top")
+    assert set(edges) == set(record["ports"])
+    for name, sides in edges.items():
         if name in BOTTOM:
-            assert pin.bottom == box.bottom, name
+            assert sides == {"bottom"}, name
+        elif name in cmfb.SUPPLIES:
+            assert sides == {"bottom", "top"}, name
         else:
-            assert pin.top == box.top, name
+            assert sides == {"top"}, name
 
 
 def test_sides_are_mirror_images(drawn):

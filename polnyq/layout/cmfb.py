@@ -45,7 +45,9 @@ CMREF_LANE = (-400, 400)
 VCM_LANE = (1500, 2300)
 EDGE_CMREF_LANE = (200, 1000)
 
-JOIN = (0, 650)               # cmc join under the ring's down strips, and the cmc pins' height
+JOIN = (0, 650)               # cmc join under the ring's down strips, and the bottom pins' height
+SUPPLY_JOG = (200, 1000)      # vdd from its strap to the centre gap, above the switches' bottom edge
+VSS_PIN = (1000, 2500)
 BUS = 1000
 BUS_SPACE = 400
 PIN = 1000
@@ -373,6 +375,19 @@ def draw_band(canvas, plan, risers, pins):
         pins.append((rules.MET3, net, mine[0][1], plan.band_top - PIN, mine[0][2], plan.band_top))
 
 
+def draw_bottom_supplies(canvas, plan, pins):
+    """vdd down the centre gap from the nearest strap, and a vss pin on the ring's frame beside it."""
+    x = plan.junction(COLUMNS // 2)
+    low, high = span(x, OUT_LANE)
+    strap = max((s for s in plan.straps() if s[0] == "vdd" and s[2] < low), key=lambda s: s[2])
+    jog = plan.bank_y[0] + SUPPLY_JOG[0], plan.bank_y[0] + SUPPLY_JOG[1]
+    canvas.box(rules.MET3, strap[1], jog[0], high, jog[1])
+    canvas.box(rules.MET3, low, 0, high, jog[1])
+    pins.append((rules.MET3, "vdd", low, JOIN[0], high, JOIN[1]))
+    left, right = span(x, VSS_PIN)
+    pins.append((rules.MET2, "vss", left, JOIN[0], right, JOIN[1]))
+
+
 def build(record, switch_cells, path):
     """Draw the cmfb cell from its plan record and the switch cells' records, and write it to path."""
     names = sorted({str(entry.get("cell")) for entry in record.get("switches", [])})
@@ -393,6 +408,7 @@ def build(record, switch_cells, path):
             canvas.box(rules.MET3, left, plan.block_top - STUB, right, plan.bank_y[0])
         risers.append((net, left, right, plan.bank_top))
     draw_band(canvas, plan, risers, pins)
+    draw_bottom_supplies(canvas, plan, pins)
 
     ports = set(record.get("ports", []))
     named = {pin[1] for pin in pins}

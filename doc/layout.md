@@ -143,31 +143,31 @@ The cmfb cell holds the CMFB's four MIM capacitors and their 16 switch_cmfb inst
 
 Under the bank the units stand in three rows of eight, one column of units under each column of switches, and every unit but the four active ones is a dummy tied to vss. cap and cbp are the second and third units of the middle row, cbn and can their mirror images. The 5.72 um between two units lies under a junction, and each capacitor's plates rise through the gap beside it straight onto its switches' pads, the bottom plate on met3 onto the lower row and the top plate on met4 over the lower row onto the upper one. The inner dummies of the middle row reach vss through the dummy above them, and the switches' vss straps drop onto the ring's strips.
 
-outp and outn run down on met3 from the lower row through the gap between the two capacitors of their side, and cmc runs down beside each of them on met4 from the upper row. The two cmc lanes are joined on met4 along the bottom edge, over the vss frame. Supplies, cmref, vcm and the four clocks are gathered by met4 buses across the cell, the first four over the upper row of switches (above its pads) and the clocks above the bank. The leftmost vertical of each of these nets runs on to its pin at the top edge.
+outp and outn run down on met3 from the lower row through the gap between the two capacitors of their side, and cmc runs down beside each of them on met4 from the upper row. The two cmc lanes are joined on met4 along the bottom edge, over the vss frame. vdd comes down the centre gap on met3 from the nearest vdd strap, and the frame carries a vss pin beside it, which lets both supplies be taken from the ota's side too. Supplies, cmref, vcm and the four clocks are gathered by met4 buses across the cell, the first four over the upper row of switches (above its pads) and the clocks above the bank. The leftmost vertical of each of these nets runs on to its pin at the top edge.
 
-Every port is a met3 pin with its label at the pin's centre. x is measured from the cell's left edge. The pins at the bottom edge are 0.65 um tall and those at the top edge 1 um.
+Every port is a pin with its label at the pin's centre, on met3 except the bottom vss pin. x is measured from the cell's left edge. The pins at the bottom edge are 0.65 um tall and those at the top edge 1 um.
 
 | port | metal | edge | x (um) |
 |---|---|---|---|
 | outp | met3 | bottom | 29.94 to 30.94 |
 | cmc | met3 | bottom | 31.44 to 32.44 and 89.32 to 90.32 |
 | outn | met3 | bottom | 90.82 to 91.82 |
+| vdd | met3 | bottom and top | 60.38 to 61.38 (bottom), 3.17 to 3.97 (top) |
+| vss | met2 at the bottom, met3 at the top | bottom and top | 61.88 to 63.38 (bottom), 10.28 to 11.08 (top) |
 | cmref | met3 | top | 0.2 to 1.0 |
 | vcm | met3 | top | 1.5 to 2.3 |
-| vdd | met3 | top | 3.17 to 3.97 |
 | phi2b | met3 | top | 4.47 to 5.27 |
-| vss | met3 | top | 10.28 to 11.08 |
 | phi2 | met3 | top | 11.58 to 12.38 |
 | phi1 | met3 | top | 18.06 to 18.86 |
 | phi1b | met3 | top | 25.17 to 25.97 |
 
 The cell is 121.76 um x 77.71 um (cmfb.area_um2 9,462), eight switch widths across, which is 0.6 um narrower than the ota. It can therefore stand over the ota with outp, outn and cmc facing the ota's top edge, whose pins lie 13 to 17 um closer to the axis. The unit columns follow the switch width, and `polnyq layout` refuses a unit that leaves less than 5.08 um between units (the lanes with 1.34 um to every capm, capm.11) or more than the unit's length (check-rings would then see an open edge).
 
-The cell passes signoff's DRC on both decks and LVS (4 MIM capacitors and 32 transistors once the switches' dummy fingers are dropped), and `polnyq check-rings build/gds/cmfb.gds cmfb` finds 4 active units, 20 dummies and 96 transistors, each inside its ring. Extraction with rc gives cmfb.wiring_fF = 832.6, of which 606 fF lie inside the 16 switch cells. The largest capacitances to other nets, from the extracted netlist:
+The cell passes signoff's DRC on both decks and LVS (4 MIM capacitors and 32 transistors once the dummy units and dummy fingers, whose terminals are shorted, are dropped), and `polnyq check-rings build/gds/cmfb.gds cmfb` finds 4 active units, 20 dummies and 96 transistors, each inside its ring. Extraction with rc gives cmfb.wiring_fF = 837.5, of which 606 fF lie inside the 16 switch cells. The largest capacitances to other nets, from the extracted netlist:
 
 | net | to vss (fF) | to vdd (fF) | to other nets (fF) |
 |---|---|---|---|
-| cmc | 30.4 | 12.8 | 2.2 to each output, 1.8 to 2.1 to each clock, 5.6 to 6.0 to each top plate through its switch |
+| cmc | 30.3 | 13.0 | 2.2 to each output, 1.8 to 2.1 to each clock, 5.6 to 6.0 to each top plate through its switch |
 | outp, outn | 8.5 | 6.0 | 5.7 to each bottom plate of its side through its switch |
 | each top plate | 9.3 | 4.0 | 9.0 to its own bottom plate, 1.2 to 1.6 to each clock |
 | each bottom plate | 10.2 | 3.9 | about 1.4 to each clock |
