@@ -79,6 +79,22 @@ def test_units_against_the_record(records, drawn):
     assert all(own(unit.top) == own(unit.bottom) == "vss" for unit in report.units if not unit.active)
 
 
+def test_a_missing_dummy_opens_an_edge(drawn, tmp_path):
+    floorplan, path, _, _ = drawn
+    layout = kdb.Layout()
+    layout.read(str(path))
+    cell = layout.cell("cmfb")
+    capm = cell.shapes(layout.layer(*rules.CAPM))
+    beside = kdb.Point(floorplan.unit_x(0) + 100, floorplan.rows_y[1] + 100)
+    doomed = [shape for shape in capm.each() if shape.bbox().contains(beside)]
+    assert len(doomed) == 1
+    capm.erase(doomed[0])
+    layout.write(str(tmp_path / "open.gds"))
+    report = check_rings(tmp_path / "open.gds", "cmfb")
+    assert not report.passed
+    assert len(report.open_edges) == 1 and "left side" in report.open_edges[0]
+
+
 def test_switches_against_the_record(records, drawn):
     record, cells = records
     floorplan, _, layout, cell = drawn
