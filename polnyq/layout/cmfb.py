@@ -3,8 +3,8 @@
 The switches sit in eight columns of two, bottom-plate switches in the lower row and top-plate switches in
 the upper one, so that neighbours share a pad (a plate or a signal) and every column shares one clock.
 The units sit one under each column, so each capacitor's plates rise through the gap next to it straight
-onto the pads of its switches. The outputs and cmc leave through the bottom edge, the clocks, vcm, cmref
-and the supplies through a band of met4 buses above the switches.
+onto the pads of its switches. The outputs and cmc leave through the bottom edge, the clocks, vcm and
+cmref through a band of met4 buses above the switches, and the supplies through both edges.
 """
 
 import tempfile
