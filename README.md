@@ -46,7 +46,7 @@ The Python packages are numpy, scipy, sympy, jinja2, klayout (for `klayout.db`),
 | tables/ | generated gm/Id and noise tables of the 3.3 V devices |
 | specs/ | the modulator spec |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| netlists/ | committed generated SPICE of each cell (`caparray`, `ota`), held equal to the rebuilt one |
+| netlists/ | committed generated SPICE of every cell, held equal to the rebuilt one |
 | benches/ | ngspice testbenches that signoff runs (loopgain, swing as one slow transient ramp, settling of the whole integrator) and their post scripts |
 | tests/ | pytest; cases/ for own inputs, faults/ for planted-fault patches |
 | doc/ | design notes (loop, sizing, layout), the CI budget, the cells' pictures and the review table |
