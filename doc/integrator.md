@@ -1,0 +1,66 @@
+# The first integrator
+
+The integrator is fully differential and double-sampled. Each side has two sampling capacitors, C1 and C2 (10 units, 1.862 pF), and one feedback capacitor CFB (50 units). In phase 1, C1 samples the input against vcmx while C2 dumps its charge, input minus reference, into CFB. In phase 2 the roles swap, so the output takes a new step on both phases, 10 MHz in all. Each dump moves the differential output by a1 (u - y) with a1 = 1/5, where u is the differential input that the capacitor sampled and y the differential reference of the phase in which it dumps. The bench chooses the reference as the single-bit feedback.
+
+The sampling is bottom-plate. Each capacitor's top plate switches between vcmx and its summing node on an early phase (phi1e, phi2e), which opens 3 ns before the phase that drives its bottom-plate switches, so the charge that a top-plate switch leaves behind does not depend on the signal. The summing nodes xp and xn are the OTA's inn and inp, and CFB runs from xp to outp and from xn to outn.
+
+| capacitor | samples (top to vcmx, bottom to the input) | dumps (top to the summing node, bottom to the reference) |
+|---|---|---|
+| C1 | phi1e, phi1 | phi2e, phi2 |
+| C2 | phi2e, phi2 | phi1e, phi1 |
+
+The switches are CMOS transmission gates of 10 um / 0.5 um fingers, sized by `polnyq plan` (doc/sizing.md, section "Switches"). The four switches of a capacitor's dump path are `switch_dump` (4 + 14 fingers, at most 208 ohm at ss, 3.0 V over the signal window), so that two of them in series with Cs take 0.78 ns of time constant. The input and vcmx switches are `switch_sample` (3 + 10 fingers, at most 289 ohm).
+
+## Common-mode feedback
+
+The CMFB is its own cell (`cmfb`). Each side has two capacitors of one MIM unit (186 fF). In phase 1 capacitor a sits between its output and `cmc` while capacitor b is charged to vcm - cmref, and in phase 2 they swap. `cmref` is the OTA's replica of the top sources' gate voltage at their own current density, so when a freshly charged pair of capacitors is switched in, the OTA's common-mode loop drives the outputs back to where `cmc` again equals its own balance point, and the output common mode lands on vcm plus the replica's error. This takes one phase, because the OTA restores `cmc` within the phase and the fresh capacitors carry exactly vcm - cmref. The CMFB draws no static current, and its one unit a side loads each output by less than the 0.3 pF (`ota.ccm`) that the sizing and the step model assume. Its switches are `switch_cmfb` (1 + 1 fingers), whose refresh time constant through two of them is under 1 ns.
+
+## Ports
+
+| port | dir | description |
+|---|---|---|
+| inp, inn | in | differential input, centred on vcm within 100 mV |
+| refp, refn | in | DAC reference, selected by the bench, centred on vcm within 100 mV |
+| outp, outn | out | differential output |
+| vcm | in | output common mode, 1.5 V |
+| vcmx | in | top-plate reset, 0.7 V, chosen by `polnyq size` for the pfet pair's headroom |
+| ibias | in | 10 uA reference, sunk by the OTA's bias generator |
+| phi1, phi1b, phi2, phi2b, phi1e, phi1eb, phi2e, phi2eb | in | non-overlapping clocks and complements, full swing |
+| vdd, vss | supply | 3.0 to 3.6 V |
+| xp, xn | inner | summing nodes, labelled in the top cell for the benches |
+
+Charge balance puts the summing nodes at vcmx + CM(ref) - CM(in), so between 0.5 and 0.9 V.
+
+## Settling bench
+
+`benches/settling.sp` drives the eight phases from the bench with a 5 MHz master clock, 1 ns edges and 3 ns between one phase's fall and the other's rise, the early phases falling 3 ns before their own. It loads each output with the next stage's 1.5 pF. The reference takes the opposite sign on every phase (1 V differential), and the input is zero until phase 4, in which it samples +0.7 V and then -0.7 V in phase 5. The dumps of phases 1 to 4 are therefore 1 V steps of (u - y) of alternate sign, and those of phases 5 and 6 the 1.7 V steps of full scale plus Vref.
+
+| phase | 0 | 1 | 2 | 3 | 4 | 5 | 6 |
+|---|---|---|---|---|---|---|---|
+| dump of (u - y) (V) | none | +1 | -1 | +1 | -1 | +1.7 | -1.7 |
+| role | start | warm-up | warm-up, operating point checked at its end | 1 V rising | 1 V falling | 1.7 V rising | 1.7 V falling |
+
+The summing nodes and `cmc` have no DC path, so the run starts from `.ic` at the charge-balance point: the summing nodes at vcmx + CM(ref) - CM(in), the outputs at vcm with the differential output at the low level of the steps, and `cmc` at vdd - 1.33 V, within 40 mV of the predicted `cmref` at every sign-off corner. The first CMFB swap removes what is left of that error. The three phases of warm-up count in the bench's time. At the end of phase 2 the post script (`benches/settling_post.py`) checks that the output common mode lies within 50 mV of vcm and the summing nodes within 50 mV of their target, and otherwise prints every settling time as 1000 ns, so the rows fail. It also fails a run whose steps do not have the ratio 1.7, go the wrong way, or still move by half the settling band over the last 20 ns of a phase. The transient runs with reltol = 1e-5, which resolves the 100 uV band of the 1 V step.
+
+| figure | meaning |
+|---|---|
+| t_settle_ns | the longer of the two 1 V steps, from the 50% point of the phase's rising edge until the differential output stays within 0.05% of its step, the step taken as the output at 93 ns (just before the early phase opens) less the output at the edge |
+| t_settle_full_ns | the same for the two 1.7 V steps |
+| vocm_err_mv | the largest distance of the output common mode from vcm at the ends of phases 2 to 6 |
+| idd_ma | the larger mean current from vdd over the two master periods from 300 to 700 ns, ibias included |
+
+The rows `settling_cm` and `settling_full_cm` of signoff/integrator.toml hold the same 40 ns with the input common mode at vcm + cm_shift and the reference's at vcm - cm_shift, cm_shift = -0.1 and +0.1 V, which moves the summing nodes to 0.9 and 0.5 V (the summing-node case of the design review).
+
+`signoff sim signoff/integrator.toml settling --schematic` gave, on the schematic of 2026-12-24:
+
+| corner | t_settle_ns | t_settle_full_ns | vocm_err_mv | idd_ma | t_settle_ns at cm_shift -0.1 / +0.1 | t_settle_full_ns at cm_shift -0.1 / +0.1 |
+|---|---|---|---|---|---|---|
+| tt | 18.9 | 22.8 | 0.6 | 0.892 | 19.3 / 18.7 | 23.2 / 22.6 |
+| tt_3v0 | 19.7 | 23.6 | 2.4 | 0.891 | 20.0 / 19.5 | 23.9 / 23.4 |
+| tt_3v6 | 18.4 | 22.2 | 1.7 | 0.893 | 18.7 / 18.1 | 22.5 / 22.0 |
+| ss_3v0 | 24.3 | 28.5 | 4.2 | 0.894 | 24.8 / 24.0 | 29.0 / 28.1 |
+| ss_3v6 | 22.2 | 26.2 | 4.4 | 0.898 | 22.8 / 21.7 | 26.7 / 25.6 |
+| ff_3v0 | 15.6 | 19.3 | 3.6 | 0.888 | 15.9 / 15.4 | 19.6 / 19.1 |
+| ff_3v6 | 14.5 | 18.0 | 5.2 | 0.890 | 14.7 / 14.1 | 18.3 / 17.8 |
+
+`tests/test_settling_bench.py` runs the bench on the schematic at tt and again without the `.ic` line, where the operating-point check must fail (the output common mode then sits at 3.2 V). `tests/test_settling_post.py` holds the post script to exponential records whose settling time is tau ln 2000, with the slower step of each pair in both orders, the common-mode checks just inside and just past 50 mV, and missing and garbled files.
