@@ -31,8 +31,12 @@ CONTROL_LINE = 800
 LINE_SPACE = 400
 ARRAY_CLEARANCE = 400
 EDGE_MARGIN = 500
-SIDE_LINES = {"p": [("vss", SUPPLY_LINE), ("vdd", SUPPLY_LINE), ("outp", SIGNAL_LINE), ("cmc", CONTROL_LINE)],
-              "n": [("vss", SUPPLY_LINE), ("vdd", SUPPLY_LINE), ("outn", SIGNAL_LINE), ("cmref", CONTROL_LINE)]}
+SIDE_LINES = {"p": [("vss", SUPPLY_LINE), ("vdd", SUPPLY_LINE), ("outp", SIGNAL_LINE), ("cmref", CONTROL_LINE)],
+              "n": [("vss", SUPPLY_LINE), ("vdd", SUPPLY_LINE), ("outn", SIGNAL_LINE), ("cmc", CONTROL_LINE)]}
+# the CMFB's pins on its far edge, from the left: each takes the next track below the cell
+CMFB_FAR = {"cmref": ("line", "p"), "vdd": ("line", "p"), "phi2b": ("drop", 3), "vss": ("line", "p"),
+            "phi2": ("drop", 2), "phi1": ("drop", 0), "phi1b": ("drop", 1)}
+CMFB_GAP = 3100
 
 # clock and vcmx drops beside the OTA and the switch blocks, from the vss line inwards
 CLOCK_LINE = 600
@@ -357,8 +361,20 @@ class Floorplan:
                     "2": (yb - 1800 - TRACK, yb - 1800)}
         self.rows["b1"] = yb - BLOCK_CLEARANCE - h
         self.rows["b2"] = self.rows["b1"] - ROW_GAP - h
-        self.cmfb_top = self.rows["b2"] - 3000
-        self.bottom = self.cmfb_top - 2000
+        self.cmfb_top = self.rows["b2"] - CMFB_GAP
+        width, height = parts["cmfb"].box.width(), parts["cmfb"].box.height()
+        if parts["cmfb"].box.left != 0 or parts["cmfb"].box.bottom != 0 or width % (2 * rules.GRID):
+            raise ValueError("cmfb: its outline must start at the origin and have an even width on the grid")
+        self.cmfb_trans = kdb.Trans(0, True, self.axis - width // 2, self.cmfb_top)
+        self.cmfb_near = {"outp": (self.cmfb_top + 500, self.cmfb_top + 500 + TRACK),
+                          "outn": (self.cmfb_top + 500, self.cmfb_top + 500 + TRACK),
+                          "cmc": (self.cmfb_top + 1800, self.cmfb_top + 1800 + TRACK)}
+        self.cmfb_bottom = self.cmfb_top - height
+        self.cmfb_far = {}
+        for index, net in enumerate(CMFB_FAR):
+            high = self.cmfb_bottom - 500 - index * (TRACK + 300)
+            self.cmfb_far[net] = (high - TRACK, high)
+        self.bottom = min(low for low, _ in self.cmfb_far.values()) - 500 - 1000
 
     def cap_pin(self, net):
         """The caparray pin of a net on its own side: p nets on the left, n nets on the right."""
@@ -459,6 +475,7 @@ class Drawing:
         self.clock_bands(("t1", "t2"), EARLY, mirrored=True)
         self.clock_bands(("b1", "b2"), MAIN, mirrored=False)
         self.buses()
+        self.cmfb()
         self.top_edge()
         self.side_lines()
         self.hvi()
@@ -540,7 +557,7 @@ class Drawing:
     def throat_outputs(self):
         """The OTA's outputs and cmc out to their side lines, and its vdd pins onto the vdd track."""
         plan, top = self.plan, self.top
-        for net, line_side, ota_index in (("outp", "p", 0), ("outn", "n", -1), ("cmc", "p", 0)):
+        for net, line_side, ota_index in (("outp", "p", 0), ("outn", "n", -1), ("cmc", "n", -1)):
             amp = self.ota_pins(net)[ota_index]
             line = plan.lines[line_side, net]
             low, high = plan.c2["outp" if net.startswith("out") else "cmc"]
@@ -623,6 +640,39 @@ class Drawing:
                 for pad in pads:
                     top.via(rules.MET3, rules.MET4, pad.left, low, pad.right, high)
 
+    def cmfb(self):
+        """The CMFB below the bottom rows, flipped: outputs and cmc up to their lines, the rest below it."""
+        plan, top = self.plan, self.top
+        part = self.parts["cmfb"]
+        top.place("xcmfb", part, plan.cmfb_trans, self.record["cmfb_nets"])
+
+        def pins(net):
+            return sorted((box.transformed(plan.cmfb_trans) for box in part.boxes(net)), key=lambda box: box.left)
+
+        for net, side in (("outp", "p"), ("outn", "n"), ("cmc", "n")):
+            pin = pins(net)[0 if side == "p" else -1]
+            line = plan.lines[side, net]
+            low, high = plan.cmfb_near[net]
+            top.box(rules.MET3, pin.left, pin.top, pin.right, high)
+            top.box(rules.MET4, min(pin.left, line[0]), low, max(pin.right, line[1]), high)
+            top.via(rules.MET3, rules.MET4, pin.left, low, pin.right, high)
+            top.via(rules.MET3, rules.MET4, line[0], low, line[1], high)
+
+        for net, (kind, where) in CMFB_FAR.items():
+            pin = pins(net)[0]
+            target = plan.lines[where, net] if kind == "line" else self.drop(where, "p")
+            if kind == "drop" and MAIN[where] != net:
+                raise ValueError(f"integrator: the CMFB's {net} would land on the {MAIN[where]} drop")
+            low, high = plan.cmfb_far[net]
+            top.box(rules.MET3, pin.left, low, pin.right, pin.bottom)
+            top.box(rules.MET4, min(pin.left, target[0]), low, max(pin.right, target[1]), high)
+            top.via(rules.MET3, rules.MET4, pin.left, low, pin.right, high)
+            top.via(rules.MET3, rules.MET4, target[0], low, target[1], high)
+
+        pin = pins("vcm")[0]
+        top.box(rules.MET3, pin.left, plan.bottom, pin.right, pin.bottom)
+        top.pin(rules.MET3, "vcm", pin.left, plan.bottom, pin.right, plan.bottom + 1000)
+
     def top_edge(self):
         """Clock and vcmx joiners over the OTA's far end, the vss bar with the OTA's vss, ibias and cmref."""
         plan, top = self.plan, self.top
@@ -652,11 +702,11 @@ class Drawing:
         top.box(rules.MET3, amp.left, amp.top, amp.right, plan.top)
         top.pin(rules.MET3, "ibias", amp.left, plan.top - 1000, amp.right, plan.top)
 
-        amp = self.ota_pins("cmref")[-1]
-        line = plan.lines["n", "cmref"]
+        amp = self.ota_pins("cmref")[0]
+        line = plan.lines["p", "cmref"]
         low, high = amp.top + 400, amp.top + 1000
         top.box(rules.MET3, amp.left, amp.top, amp.right, high)
-        top.box(rules.MET2, amp.left, low, line[1], high)
+        top.box(rules.MET2, line[0], low, amp.right, high)
         top.via(rules.MET2, rules.MET3, amp.left, low, amp.right, high)
         top.via(rules.MET2, rules.MET3, line[0], low, line[1], high)
         self.cmref_top = high
@@ -707,7 +757,7 @@ class Drawing:
 
 
 def parts_from(folder, plan):
-    names = ["caparray", "ota"] + sorted(plan["integrator"]["switch_cells"])
+    names = ["caparray", "ota", "cmfb"] + sorted(plan["integrator"]["switch_cells"])
     parts = {name: Part(f"{folder}/{name}.gds", name) for name in names}
     return parts
 
