@@ -1,10 +1,10 @@
-# polnyq: plan, netlists and GDS of every cell, merged into one library
+# polnyq: plan, netlists and GDS of every cell, up to the integrator that holds them all
 
 VENV ?= .venv
 BASE_PYTHON ?= python3
 PYTHON ?= $(VENV)/bin/python
 SPEC ?= specs/integrator.toml
-CELLS = caparray ota switch_dump switch_sample switch_cmfb cmfb
+CELLS = caparray ota switch_dump switch_sample switch_cmfb cmfb integrator
 SCHEMATICS = caparray ota cmfb integrator switch_dump switch_sample switch_cmfb
 SOURCES = $(shell find polnyq -name '*.py' -o -name '*.j2')
 
@@ -12,7 +12,7 @@ PLAN = build/plan/integrator.json
 NETLISTS = $(SCHEMATICS:%=build/netlist/%.spice)
 GDS = $(CELLS:%=build/gds/%.gds)
 
-all: venv netlists gds build/gds/integrator.gds
+all: venv netlists gds
 
 # the build rules never name the venv, so that fault copies of the project never reinstall it
 venv: $(VENV)/.installed
@@ -33,9 +33,6 @@ gds: $(GDS)
 $(GDS) &: $(PLAN)
 	$(PYTHON) -m polnyq layout $(PLAN) -o build/gds
 
-build/gds/integrator.gds: $(GDS)
-	$(PYTHON) -m polnyq merge $@ $(GDS)
-
 loop: venv
 	$(PYTHON) -m polnyq loop $(SPEC)
 
@@ -46,6 +43,7 @@ check-rings: $(GDS)
 	$(PYTHON) -m polnyq check-rings build/gds/switch_sample.gds switch_sample
 	$(PYTHON) -m polnyq check-rings build/gds/switch_cmfb.gds switch_cmfb
 	$(PYTHON) -m polnyq check-rings build/gds/cmfb.gds cmfb
+	$(PYTHON) -m polnyq check-rings build/gds/integrator.gds integrator
 
 pictures: doc/caparray.png doc/ota.png
 doc/caparray.png doc/ota.png: doc/%.png: build/gds/%.gds polnyq/layout/render.py

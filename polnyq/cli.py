@@ -25,7 +25,7 @@ def command_netlist(args):
 
 def command_layout(args):
     from polnyq import plan
-    from polnyq.layout import caparray, cmfb, ota, switch
+    from polnyq.layout import caparray, cmfb, integrator, ota, switch
     record = plan.read(args.plan)
     out = Path(args.output)
     out.mkdir(parents=True, exist_ok=True)
@@ -34,11 +34,7 @@ def command_layout(args):
     for cell, entry in record["integrator"]["switch_cells"].items():
         switch.build(entry, out / f"{cell}.gds")
     cmfb.build(record["cmfb"], record["integrator"]["switch_cells"], out / "cmfb.gds")
-
-
-def command_merge(args):
-    from polnyq.layout.merge import merge
-    merge(args.output, args.parts, top=args.top)
+    integrator.build(record, out, out / "integrator.gds")
 
 
 def command_check_rings(args):
@@ -85,16 +81,10 @@ def main(argv=None):
     sub.add_argument("-o", "--output", default="build/netlist")
     sub.set_defaults(run=command_netlist)
 
-    sub = commands.add_parser("layout", help="write each cell's GDS")
+    sub = commands.add_parser("layout", help="write each cell's GDS, then the integrator's from them")
     sub.add_argument("plan")
     sub.add_argument("-o", "--output", default="build/gds")
     sub.set_defaults(run=command_layout)
-
-    sub = commands.add_parser("merge", help="merge cell GDS files into one library")
-    sub.add_argument("output")
-    sub.add_argument("parts", nargs="+")
-    sub.add_argument("--top", help="add a top cell holding every merged cell")
-    sub.set_defaults(run=command_merge)
 
     sub = commands.add_parser("check-rings", help="fail when an active MIM unit lacks a neighbour on a side, or a transistor lacks a closed tap ring of its type")
     sub.add_argument("gds")

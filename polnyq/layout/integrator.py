@@ -764,6 +764,9 @@ def parts_from(folder, plan):
 
 def build(plan, folder, path):
     """Draw the integrator from the cells' GDS in folder and write it, with the whole hierarchy, to path."""
+    if not isinstance(plan, dict) or not all(isinstance(plan.get(key), dict) for key in ("integrator", "caparray")):
+        raise ValueError("integrator: the plan record has no integrator and caparray entries")
+    check_record(plan["integrator"])
     drawing = Drawing(plan, parts_from(folder, plan))
     top = drawing.draw()
     off = ota.off_grid(top.canvas)
