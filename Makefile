@@ -45,8 +45,8 @@ check-rings: $(GDS)
 	$(PYTHON) -m polnyq check-rings build/gds/cmfb.gds cmfb
 	$(PYTHON) -m polnyq check-rings build/gds/integrator.gds integrator
 
-pictures: doc/caparray.png doc/ota.png
-doc/caparray.png doc/ota.png: doc/%.png: build/gds/%.gds polnyq/layout/render.py
+pictures: doc/caparray.png doc/ota.png doc/integrator.png
+doc/caparray.png doc/ota.png doc/integrator.png: doc/%.png: build/gds/%.gds polnyq/layout/render.py
 	$(PYTHON) -m polnyq.layout.render $< $* $@
 
 tables: venv

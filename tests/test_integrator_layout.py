@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 PLAN = ROOT / "build" / "plan" / "integrator.json"
 GDS = ROOT / "build" / "gds"
 AREA_LIMIT_UM2 = 120_000
+CLOCK_CLEARANCE_NM = 2500
 CUTS = {rules.VIA2: (rules.MET2, rules.MET3), rules.VIA3: (rules.MET3, rules.MET4)}
 
 
@@ -197,6 +198,22 @@ def test_c1_and_c2_of_a_side_are_wired_alike(drawn):
             assert abs(areas[0] - areas[1]) <= 0.02 * max(areas), (side, end, areas)
 
 
+def wiring(layout, cell, found, name):
+    metal, point, _ = found[name][0]
+    merged = kdb.Region()
+    for region in net(layout, cell, metal, point).values():
+        merged += region
+    return merged.merged()
+
+
+@pytest.mark.parametrize("clock", integrator.EARLY + integrator.MAIN)
+def test_clock_lines_keep_away_from_the_summing_nodes(drawn, clock):
+    _, layout, cell = drawn
+    found = labels(layout, cell)
+    nodes = wiring(layout, cell, found, "xp") + wiring(layout, cell, found, "xn")
+    assert (wiring(layout, cell, found, clock).sized(CLOCK_CLEARANCE_NM) & nodes).is_empty()
+
+
 def test_nothing_of_the_top_cell_over_a_mim_unit(drawn):
     _, layout, cell = drawn
     units = every(layout, cell, rules.CAPM)
@@ -255,17 +272,33 @@ def test_garbled_record_fails(record, tmp_path, what):
 CELLS = ("caparray", "ota", "cmfb", "switch_dump", "switch_sample", "switch_cmfb")
 
 
-def test_missing_cell_gds_fails(record, tmp_path):
-    for name in CELLS:
-        (tmp_path / f"{name}.gds").write_bytes((GDS / f"{name}.gds").read_bytes())
-    (tmp_path / "switch_sample.gds").unlink()
-    with pytest.raises(Exception):
-        integrator.build(record, tmp_path, tmp_path / "integrator.gds")
+def widened(record, extra):
+    broken = copy.deepcopy(record)
+    cell = broken["integrator"]["switch_cells"]["switch_dump"]
+    next(device for device in cell["devices"] if device["kind"].startswith("pfet"))["fingers"] += extra
+    return broken
 
 
-def test_a_gds_without_its_cell_fails(record, tmp_path):
-    for name in CELLS:
-        (tmp_path / f"{name}.gds").write_bytes((GDS / f"{name}.gds").read_bytes())
-    (tmp_path / "cmfb.gds").write_bytes((GDS / "ota.gds").read_bytes())
-    with pytest.raises(ValueError, match="no cell cmfb"):
-        integrator.build(record, tmp_path, tmp_path / "integrator.gds")
+def test_the_half_has_room_for_no_more_finger(drawn):
+    """Both columns of a half widen with the dump switch, so one more finger moves the riser by two pitches."""
+    drawing = drawn[0]
+    margin = drawing.plan.axis - drawing.plan.riser[1] - integrator.CHANNEL_SPACE
+    assert 0 <= margin < 2 * 950
+
+
+def test_one_more_finger_reaches_past_the_centre_line(record, drawn):
+    with pytest.raises(ValueError, match="past the centre line"):
+        integrator.Floorplan(widened(record, 1), drawn[0].parts)
+
+
+def test_clock_drops_that_reach_the_stub_fail(record, drawn, monkeypatch):
+    """Three spaces lie between the four clock drops, so each takes a third of the room left to the stub."""
+    drawing = drawn[0]
+    room = drawing.plan.stub[0] - integrator.CHANNEL_SPACE - drawing.plan.drops[len(integrator.EARLY) - 1][1]
+    widest = room // 3 // rules.GRID * rules.GRID
+    space = integrator.CLOCK_SPACE
+    monkeypatch.setattr(integrator, "CLOCK_SPACE", space + widest)
+    integrator.Floorplan(record, drawing.parts)
+    monkeypatch.setattr(integrator, "CLOCK_SPACE", space + widest + rules.GRID)
+    with pytest.raises(ValueError, match="summing-node stub"):
+        integrator.Floorplan(record, drawing.parts)

@@ -131,3 +131,52 @@ All three cells pass signoff's DRC (the KLayout deck and Magic's full rules) and
 | switch_cmfb | 2 | 37.9 | 2398.6 / 2431.6 / 2473.1 | 8830.0 |
 
 The extracted switch_dump is 2.7% over its limit. The extracted wiring adds 1.7 to 3.2% to each cell, and with its wiring resistors shorted the extracted switch_dump reads exactly its schematic's value. Magic puts 585 ohm on every licon to the 3.3 V p+ diffusion (185 ohm on n+) and each 10 um strip has 28 of them, which by hand count makes about 3 of switch_dump's 7.1 ohm. The met2 tracks, via1 and the diffusion carry the rest. The sizing compares the bare devices with the limit, and it left switch_dump 1.2% of margin. A second met2 track for a and b in the free bands of the diffusion took off only 0.5 ohm and added 10 fF, so it was not kept. The schematic reads about 1% above the sizing, which adds the small-signal gds of single fingers rather than measuring the whole gate.
+
+## Integrator
+
+The integrator cell is assembled by polnyq/layout/integrator.py from the GDS of its cells, which it places as instances, so build/gds/integrator.gds holds the whole hierarchy and the top cell draws only the wiring between them. `polnyq layout` writes the leaf cells first and the integrator from them last.
+
+![integrator](integrator.png)
+
+The capacitor array sits in the middle of the block. The OTA is placed above it, mirrored top to bottom, so that its input, output, cmc and vdd pins face the array's top plates. The eight top-plate switches stand in two rows in the throat between the two, and the eight bottom-plate switches in two rows below the array. The CMFB is placed under them, mirrored the same way, so that its outputs and cmc face up and its clocks, supplies, cmref and vcm face the bottom edge. The p side takes the left half and the n half is its mirror image about the array's centre line, with C1 and C2 exchanged. That is the order of the array's own pins, whose n pins lie 4.2 um further out than the mirror image of the p pins, and the plate tracks take up the difference.
+
+Within a half, the two switches of C2 form the outer column, mirrored so that their a pads face the inner column of C1's switches across a channel that carries the risers of both plates. Each plate track leaves the array's pin, passes under the near row and climbs its riser, so the wiring that the top cell adds to C1 and to C2 of a side differs by under 1 fF. The upper row of each pair is turned upside down, so the gate sides of the two rows face each other and the clocks run over them on met4. The supplies run over the ring sides of the rows and the buses (vcmx, the references and the inputs) over the b pads, each dropping onto the cells' straps and pads through via3.
+
+The summing node starts at CFB's top-plate pin, where a met3 stub climbs to the outer x switch's b pad. A met3 track under the plate tracks takes it to a riser beside the inner x switch, which climbs to the OTA's input. No clock line crosses the summing node or runs beside it. The early clocks come down the outside of the throat from the top edge, where they join the n half's copies over the OTA's far end, and their lowest line stays 3 um above the stub. The main clocks come up from the bottom edge on the left and span both bottom rows.
+
+No metal crosses the array. Four met3 lines run down each side of it: vss next to the array, vdd, the output, and one of the CMFB's nets (cmref on the left, cmc on the right). The OTA's supply current enters on a 3 um met4 track from the left edge at the throat and leaves through a 3 um met4 bar along the top edge. The side lines carry only well and ring ties, and every switch row has a vss and a vdd line of 1.2 um over its ring side.
+
+Every port is a pin at the block's edge, and the summing nodes xp and xn are labels on their met3 risers. The block is 159.82 um x 739.85 um. Positions are from its lower left corner:
+
+| port | metal | edge | x (um) | y (um) |
+|---|---|---|---|---|
+| inp | met4 | left | 0 to 1 | 105.54 to 106.54 |
+| inn | met4 | right | 158.82 to 159.82 | 105.54 to 106.54 |
+| refp | met4 | left | 0 to 1 | 120.12 to 121.12 |
+| refn | met4 | right | 158.82 to 159.82 | 120.12 to 121.12 |
+| outp | met3 | bottom | 1.70 to 2.70 | 0 to 1 |
+| outn | met3 | bottom | 157.12 to 158.12 | 0 to 1 |
+| vcm | met3 | bottom | 20.53 to 21.33 | 0 to 1 |
+| phi1, phi1b, phi2, phi2b | met3 | bottom | 10.00, 11.00, 12.00, 13.00, each 0.6 wide | 0 to 1 |
+| phi1e, phi1eb, phi2e, phi2eb | met3 | top | 10.00, 11.00, 12.00, 13.00, each 0.6 wide | 738.85 to 739.85 |
+| vcmx | met3 | top | 14.00 to 14.80 | 738.85 to 739.85 |
+| ibias | met3 | top | 73.41 to 74.21 | 738.85 to 739.85 |
+| vss | met4 | top | 78.41 to 81.41 | 738.85 to 739.85 |
+| vdd | met4 | left | 0 to 1 | 506.74 to 509.74 |
+
+The array's p nets are wired at its left pins and the n nets at its right pins. The other pin of each net stays open, since the array joins the two inside.
+
+### Figures
+
+The block covers 118,243 um2 (integrator.area_um2 from signoff's LVS), under the 120,000 um2 of the area row. `signoff run signoff/integrator.toml --only drc,lvs,pex` passes the block with every cell in it, LVS matching 1033 devices and 19 ports, and `polnyq check-rings build/gds/integrator.gds integrator` finds 144 active units, 78 dummy units and 987 transistors, each guarded. The extracted netlist (`signoff extract signoff/integrator.toml integrator`, build/extracted/integrator.spice) holds 1209 devices (222 MIM units, 394 nfets and 593 pfets, dummies included), 14,548 resistors and 2,184 capacitors.
+
+Wiring capacitance of the summing nodes and the outputs in that netlist, summed over every piece of each net:
+
+| net | to vss (fF) | in all (fF) | in the caparray alone (fF) |
+|---|---|---|---|
+| xp | 108.1 | 1016.8 | 824.6 |
+| xn | 151.8 | 1020.4 | 801.2 |
+| outp | 185.4 | 1429.4 | 828.7 |
+| outn | 202.3 | 1432.2 | 827.6 |
+
+The two summing nodes carry the same wiring to within 4 fF, but they get it in different ways. In the array, xp couples more to the top plates than xn does, and xn's spines are the outermost ones on both sides of the array, so they couple to the vss lines beside it.
