@@ -302,3 +302,19 @@ def test_clock_drops_that_reach_the_stub_fail(record, drawn, monkeypatch):
     monkeypatch.setattr(integrator, "CLOCK_SPACE", space + widest + rules.GRID)
     with pytest.raises(ValueError, match="summing-node stub"):
         integrator.Floorplan(record, drawing.parts)
+
+
+def test_missing_cell_gds_fails(record, tmp_path):
+    for name in CELLS:
+        (tmp_path / f"{name}.gds").write_bytes((GDS / f"{name}.gds").read_bytes())
+    (tmp_path / "switch_sample.gds").unlink()
+    with pytest.raises(Exception):
+        integrator.build(record, tmp_path, tmp_path / "integrator.gds")
+
+
+def test_a_gds_without_its_cell_fails(record, tmp_path):
+    for name in CELLS:
+        (tmp_path / f"{name}.gds").write_bytes((GDS / f"{name}.gds").read_bytes())
+    (tmp_path / "cmfb.gds").write_bytes((GDS / "ota.gds").read_bytes())
+    with pytest.raises(ValueError, match="no cell cmfb"):
+        integrator.build(record, tmp_path, tmp_path / "integrator.gds")
