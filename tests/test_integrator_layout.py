@@ -223,8 +223,10 @@ def test_nothing_of_the_top_cell_over_a_mim_unit(drawn):
 
 
 def test_on_grid_and_within_the_area(drawn):
-    drawing, _, cell = drawn
+    drawing, layout, cell = drawn
     assert ota.off_grid(drawing.top.canvas) == []
+    for inst in cell.each_inst():
+        assert inst.trans.disp.x % rules.GRID == 0 and inst.trans.disp.y % rules.GRID == 0
     box = cell.bbox()
     assert box.width() * box.height() / 1e6 <= AREA_LIMIT_UM2
 
@@ -302,6 +304,19 @@ def test_clock_drops_that_reach_the_stub_fail(record, drawn, monkeypatch):
     monkeypatch.setattr(integrator, "CLOCK_SPACE", space + widest + rules.GRID)
     with pytest.raises(ValueError, match="summing-node stub"):
         integrator.Floorplan(record, drawing.parts)
+
+
+def test_a_cell_placed_off_the_grid_fails(record, tmp_path, monkeypatch):
+    place = integrator.Top.place
+
+    def shifted(self, name, part, trans, nets):
+        if name == "xota":
+            trans = kdb.Trans(trans.rot, trans.is_mirror(), trans.disp.x + 2, trans.disp.y)
+        place(self, name, part, trans, nets)
+
+    monkeypatch.setattr(integrator.Top, "place", shifted)
+    with pytest.raises(ValueError, match="xota is placed"):
+        integrator.build(record, GDS, tmp_path / "integrator.gds")
 
 
 def test_missing_cell_gds_fails(record, tmp_path):

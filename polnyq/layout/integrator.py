@@ -1,11 +1,4 @@
-"""The integrator top cell: the caparray, the OTA, the CMFB and the 16 switches placed from their GDS.
-
-The OTA sits above the capacitor array, flipped so that its inputs and outputs face the array's top
-plates, with the top-plate switches in the throat between them. The bottom-plate switches and the
-CMFB sit below the array. The p side takes the left half and the n side is its mirror image about
-the array's centre line, with C1 and C2 exchanged as in the array's own pattern. Supplies, the
-outputs and the CMFB's nets run down both sides of the array, which nothing crosses.
-"""
+"""The integrator top cell, placed from the GDS of its cells and wired between them."""
 
 from dataclasses import dataclass
 
@@ -47,15 +40,16 @@ MAIN = ("phi1", "phi1b", "phi2", "phi2b")
 
 # switch blocks
 TRACK = 800
-TRACK_SPACE = 500
 ROW_GAP = 500
 CHANNEL = 800
 CHANNEL_SPACE = 400
-STUB = 1000
 BLOCK_CLEARANCE = 3000   # array edge to the nearest switch row
+BUS = 1000
 BAND_LINE = 500
 BAND_SPACE = 500
+CLOCK_FROM_PAD = 1290    # b pad to the first clock line over the gate side
 SUPPLY_BAND = 1200
+SUPPLY_FROM_EDGE = 400
 
 
 @dataclass
@@ -157,10 +151,6 @@ class Top:
     def label(self, metal, net, x, y):
         layer = self.canvas.layer(LABEL_LAYERS[metal])
         self.canvas.cell.shapes(layer).insert(kdb.Text(net, kdb.Trans(int(x), int(y))))
-
-
-def transformed(box, trans):
-    return box.transformed(trans)
 
 
 def cell_trans(left, bottom, width, height, mirrored, flipped):
@@ -289,6 +279,20 @@ class Floorplan:
         if len(heights) != 1:
             raise ValueError(f"switch cells of unequal heights {sorted(heights)} cannot share a row")
         self.row_height = heights.pop()
+        pads = {(pins["a"].bottom, pins["a"].top, pins["b"].bottom, pins["b"].top) for pins, _, _ in self.cells.values()}
+        if len(pads) != 1:
+            raise ValueError("switch cells with their a and b pads at unequal heights cannot share a row")
+        a_low, a_high, b_low, b_high = pads.pop()
+        middle = (b_low + b_high) // 2 // rules.GRID * rules.GRID
+        self.spans = {"bus": (middle - BUS // 2, middle + BUS // 2)}
+        for index in range(2):
+            low = SUPPLY_FROM_EDGE + index * (SUPPLY_BAND + 500)
+            self.spans["supply", index] = (low, low + SUPPLY_BAND)
+        for index in range(len(EARLY)):
+            low = b_high + CLOCK_FROM_PAD + index * (BAND_LINE + BAND_SPACE)
+            self.spans["clock", index] = (low, low + BAND_LINE)
+        if self.spans["supply", 1][1] + 500 > min(a_low, b_low) or self.spans["clock", len(EARLY) - 1][1] > self.row_height:
+            raise ValueError("switch cells: no room for the supply and clock lines beside the a and b pads")
 
         # side lines
         self.lines = {}
@@ -342,12 +346,10 @@ class Floorplan:
                    "vdd": (y3 + 3900, y3 + 6900)}
         self.ota_pins_bottom = y3 + 7400
         # the OTA is flipped, so its top edge pins come down to ota_pins_bottom
-        top_pin = max(box.top for pin in amp.pins for box in [pin.box])
+        top_pin = max(pin.box.top for pin in amp.pins)
         self.ota_y = self.ota_pins_bottom + top_pin
         self.ota_trans = kdb.Trans(0, True, self.axis, self.ota_y)
         self.ota_top = self.ota_y - amp.box.bottom
-        low_pin = min(box.bottom for pin in amp.pins for box in [pin.box])
-        self.ota_far_pins = self.ota_y - low_pin
         self.joiners = {}
         for index, net in enumerate(EARLY + ("vcmx",)):
             low = self.ota_top + 500 + index * (TRACK + 300)
@@ -379,7 +381,7 @@ class Floorplan:
     def cap_pin(self, net):
         """The caparray pin of a net on its own side: p nets on the left, n nets on the right."""
         boxes = self.parts["caparray"].boxes(net)
-        side = net[len(net.split("_")[0]) - 1] if net != "vss" else "p"
+        side = net.split("_")[0][-1] if net != "vss" else "p"
         return min(boxes, key=lambda box: box.left) if side == "p" else max(boxes, key=lambda box: box.right)
 
     def width_of(self, name):
@@ -403,19 +405,10 @@ class Floorplan:
             mirrored = not mirrored
         return cell_trans(box.left, box.bottom, box.width(), box.height(), mirrored, slot.row in FLIPPED)
 
-    def band(self, slot, kind, index=0):
-        """(bottom, top) of a line over a row: supply (0 vss, 1 vdd), bus over the b pads, or clock index."""
-        bottom = self.rows[slot.row] if isinstance(slot, Slot) else self.rows[slot]
-        row = slot.row if isinstance(slot, Slot) else slot
-        h = self.row_height
-        if kind == "supply":
-            low = 400 + index * (SUPPLY_BAND + 500)
-            span = (low, low + SUPPLY_BAND)
-        elif kind == "bus":
-            span = (9340, 10340)
-        else:
-            low = 12380 + index * (BAND_LINE + BAND_SPACE)
-            span = (low, low + BAND_LINE)
+    def band(self, row, kind, index=0):
+        """(bottom, top) of a line over a row: supply (0 vss, 1 vdd), bus over the b pads, or a clock."""
+        bottom, h = self.rows[row], self.row_height
+        span = self.spans["bus"] if kind == "bus" else self.spans[kind, index]
         if row in FLIPPED:
             span = (h - span[1], h - span[0])
         return bottom + span[0], bottom + span[1]
@@ -429,6 +422,7 @@ class Drawing:
         self.parts = parts
         self.top = Top("integrator", self.plan.axis)
         self.record = plan["integrator"]
+        self.cap_ports = plan["caparray"]["ports"]
 
     # pins of placed parts
 
@@ -459,8 +453,8 @@ class Drawing:
 
     def draw(self):
         plan, top = self.plan, self.top
-        top.place("xcap", self.parts["caparray"], kdb.Trans(), {})
-        top.place("xota", self.parts["ota"], plan.ota_trans, {})
+        top.place("xcap", self.parts["caparray"], kdb.Trans(), dict(zip(self.cap_ports, self.record["caparray_nets"])))
+        top.place("xota", self.parts["ota"], plan.ota_trans, self.record["ota_nets"])
         for slot in SLOTS:
             for side in SIDES:
                 name = slot.name if side == "p" else twin(slot.name)
@@ -604,7 +598,6 @@ class Drawing:
         for side in (SIDES if mirrored else ("p",)):
             for index, clock in enumerate(clocks):
                 drop = self.drop(index, side)
-                straps = []
                 for row in rows:
                     low, high = plan.band(row, "clock", index)
                     found = [self.switch_pin(name, port) for each in (SIDES if not mirrored else (side,))
@@ -617,9 +610,6 @@ class Drawing:
                     top.via(rules.MET3, rules.MET4, drop[0], low, drop[1], high)
                     for strap in found:
                         top.via(rules.MET3, rules.MET4, strap.left, low, strap.right, high)
-                    straps.append(low)
-                self.reach = getattr(self, "reach", {})
-                self.reach[clock, side] = min(straps) if straps else None
 
     def buses(self):
         """vcmx over the cm switches, the references over the ref switches, the inputs over the in switches."""
@@ -743,23 +733,20 @@ class Drawing:
             top.pin(rules.MET3, clock, drop[0], bottom, drop[1], bottom + 1000)
 
     def hvi(self):
+        """One hvi box over each block of switch rows, so that no hvi edge falls in the gaps between cells."""
         plan = self.plan
         for rows in (("t1", "t2"), ("b1", "b2")):
-            boxes = [self.switch_pin(name, "vss").transformed(kdb.Trans()) for row in rows
-                     for name in self.names(row, "p")]
             outlines = [plan.slot_box(slot) for slot in SLOTS if slot.row in rows]
             left = min(box.left for box in outlines)
             right = max(box.right for box in outlines)
             bottom = min(box.bottom for box in outlines)
             top = max(box.top for box in outlines)
-            del boxes
             self.top.box(rules.HVI, left, bottom, right, top, both=True)
 
 
 def parts_from(folder, plan):
     names = ["caparray", "ota", "cmfb"] + sorted(plan["integrator"]["switch_cells"])
-    parts = {name: Part(f"{folder}/{name}.gds", name) for name in names}
-    return parts
+    return {name: Part(f"{folder}/{name}.gds", name) for name in names}
 
 
 def build(plan, folder, path):
@@ -769,6 +756,11 @@ def build(plan, folder, path):
     check_record(plan["integrator"])
     drawing = Drawing(plan, parts_from(folder, plan))
     top = drawing.draw()
+    # a cell placed off the grid moves every shape in it off the grid
+    for placement in top.placements:
+        shift = placement.trans.disp
+        if shift.x % rules.GRID or shift.y % rules.GRID:
+            raise ValueError(f"integrator: {placement.name} is placed at {shift}, off the {rules.GRID} nm grid")
     off = ota.off_grid(top.canvas)
     if off:
         raise ValueError(f"integrator: {len(off)} shapes off the {rules.GRID} nm grid, the first on layer "
