@@ -15,6 +15,7 @@ PLAN = ROOT / "build" / "plan" / "integrator.json"
 GDS = ROOT / "build" / "gds"
 AREA_LIMIT_UM2 = 120_000
 CLOCK_CLEARANCE_NM = 2500
+PLATE_AREA_NM2 = 1_000_000
 CUTS = {rules.VIA2: (rules.MET2, rules.MET3), rules.VIA3: (rules.MET3, rules.MET4)}
 
 
@@ -184,7 +185,7 @@ def test_summing_nodes_mirror_above_the_plate_tracks(drawn):
 
 
 def test_c1_and_c2_of_a_side_are_wired_alike(drawn):
-    """The plate wiring of C1 and C2 differs in area by under 2% at each end and side."""
+    """The top cell's plate wiring of C1 and C2 differs by under 1 um2 of metal (about 1 um of track, 0.1 fF)."""
     drawing, layout, cell = drawn
     plan_ = drawing.plan
     for side in integrator.SIDES:
@@ -195,7 +196,7 @@ def test_c1_and_c2_of_a_side_are_wired_alike(drawn):
                 y = plan_.cap_box.top + 100 if end == "top" else plan_.cap_box.bottom - 100
                 wiring = net(layout, cell, metal, kdb.Point(pin.center().x, y))
                 areas.append(sum(region.area() for region in wiring.values()))
-            assert abs(areas[0] - areas[1]) <= 0.02 * max(areas), (side, end, areas)
+            assert abs(areas[0] - areas[1]) <= PLATE_AREA_NM2, (side, end, areas)
 
 
 def wiring(layout, cell, found, name):

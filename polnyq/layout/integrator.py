@@ -41,8 +41,8 @@ MAIN = ("phi1", "phi1b", "phi2", "phi2b")
 # switch blocks
 TRACK = 800
 ROW_GAP = 500
-CHANNEL = 800
-CHANNEL_SPACE = 400
+CHANNEL = 600
+CHANNEL_SPACE = 300
 BLOCK_CLEARANCE = 3000   # array edge to the nearest switch row
 BUS = 1000
 BAND_LINE = 500
