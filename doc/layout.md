@@ -188,37 +188,39 @@ The summing node starts at CFB's top-plate pin, where a met3 stub climbs to the 
 
 No metal crosses the array. Four met3 lines run down each side of it: vss next to the array, vdd, the output, and one of the CMFB's nets (cmref on the left, cmc on the right). The OTA's supply current enters on a 3 um met4 track from the left edge at the throat and leaves through a 3 um met4 bar along the top edge. The side lines carry only well and ring ties, and every switch row has a vss and a vdd line of 1.2 um over its ring side.
 
-Every port is a pin at the block's edge, and the summing nodes xp and xn are labels on their met3 risers. The block is 159.82 um x 739.85 um. Positions are from its lower left corner:
+Every port is a pin at the block's edge, and the summing nodes xp and xn are labels on their met3 risers. The block is 159.82 um x 733.86 um. Positions are from its lower left corner:
 
 | port | metal | edge | x (um) | y (um) |
 |---|---|---|---|---|
-| inp | met4 | left | 0 to 1 | 105.54 to 106.54 |
-| inn | met4 | right | 158.82 to 159.82 | 105.54 to 106.54 |
-| refp | met4 | left | 0 to 1 | 120.12 to 121.12 |
-| refn | met4 | right | 158.82 to 159.82 | 120.12 to 121.12 |
+| inp | met4 | left | 0 to 1 | 99.55 to 100.55 |
+| inn | met4 | right | 158.82 to 159.82 | 99.55 to 100.55 |
+| refp | met4 | left | 0 to 1 | 114.13 to 115.13 |
+| refn | met4 | right | 158.82 to 159.82 | 114.13 to 115.13 |
 | outp | met3 | bottom | 1.70 to 2.70 | 0 to 1 |
 | outn | met3 | bottom | 157.12 to 158.12 | 0 to 1 |
 | vcm | met3 | bottom | 20.53 to 21.33 | 0 to 1 |
 | phi1, phi1b, phi2, phi2b | met3 | bottom | 10.00, 11.00, 12.00, 13.00, each 0.6 wide | 0 to 1 |
-| phi1e, phi1eb, phi2e, phi2eb | met3 | top | 10.00, 11.00, 12.00, 13.00, each 0.6 wide | 738.85 to 739.85 |
-| vcmx | met3 | top | 14.00 to 14.80 | 738.85 to 739.85 |
-| ibias | met3 | top | 73.41 to 74.21 | 738.85 to 739.85 |
-| vss | met4 | top | 78.41 to 81.41 | 738.85 to 739.85 |
-| vdd | met4 | left | 0 to 1 | 506.74 to 509.74 |
+| phi1e, phi1eb, phi2e, phi2eb | met3 | top | 10.00, 11.00, 12.00, 13.00, each 0.6 wide | 732.86 to 733.86 |
+| vcmx | met3 | top | 14.00 to 14.80 | 732.86 to 733.86 |
+| ibias | met3 | top | 73.41 to 74.21 | 732.86 to 733.86 |
+| vss | met4 | top | 78.41 to 81.41 | 732.86 to 733.86 |
+| vdd | met4 | left | 0 to 1 | 500.75 to 503.75 |
 
 The array's p nets are wired at its left pins and the n nets at its right pins. The other pin of each net stays open, since the array joins the two inside.
 
 ### Figures
 
-The block covers 118,243 um2 (integrator.area_um2 from signoff's LVS), under the 120,000 um2 of the area row. `signoff run signoff/integrator.toml --only drc,lvs,pex` passes the block with every cell in it, LVS matching 1033 devices and 19 ports, and `polnyq check-rings build/gds/integrator.gds integrator` finds 144 active units, 78 dummy units and 987 transistors, each guarded. The extracted netlist (`signoff extract signoff/integrator.toml integrator`, build/extracted/integrator.spice) holds 1209 devices (222 MIM units, 394 nfets and 593 pfets, dummies included), 14,548 resistors and 2,184 capacitors.
+The block covers 117,286 um2 (integrator.area_um2 from signoff's LVS), under the 120,000 um2 of the area row. `signoff run signoff/integrator.toml --only drc,lvs,pex` passes the block with every cell in it, LVS matching 1041 devices and 19 ports, and `polnyq check-rings build/gds/integrator.gds integrator` finds 144 active units, 78 dummy units and 995 transistors, each guarded. The extracted netlist (`signoff extract signoff/integrator.toml integrator`, build/extracted/integrator.spice) holds 1217 devices (222 MIM units, 394 nfets and 601 pfets, dummies included), 14,733 resistors and 2,192 capacitors.
 
 Wiring capacitance of the summing nodes and the outputs in that netlist, summed over every piece of each net:
 
 | net | to vss (fF) | in all (fF) | in the caparray alone (fF) |
 |---|---|---|---|
-| xp | 108.1 | 1016.8 | 824.6 |
-| xn | 151.8 | 1020.4 | 801.2 |
-| outp | 185.4 | 1429.4 | 828.7 |
-| outn | 202.3 | 1432.2 | 827.6 |
+| xp | 107.5 | 1018.3 | 824.6 |
+| xn | 151.2 | 1021.9 | 801.2 |
+| outp | 185.3 | 1428.2 | 828.7 |
+| outn | 202.2 | 1431.0 | 827.6 |
 
 The two summing nodes carry the same wiring to within 4 fF, but they get it in different ways. In the array, xp couples more to the top plates than xn does, and xn's spines are the outermost ones on both sides of the array, so they couple to the vss lines beside it.
+
+The top cell, with the switches' own wiring, adds 89.2 fF to c1p_top and 89.6 fF to c2p_top, 91.7 fF to c1n_top and 92.4 fF to c2n_top, and between 87.2 and 87.4 fF to each bottom plate of C1 and C2. The array itself gives the top plates of C1 and C2 unequal wiring, 4.8 fF apart on the p side and 7.0 fF on the n side in its own extraction, and the top cell leaves that difference as it is.
