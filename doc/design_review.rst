@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before any design work, from the requirements and the plan alone, with small models and short ngspice runs on the kit's models. A second review of the plan and the specification, by reading only, added the summing-node case (R2.1). A later round read the PLL plan and the CI budget against the measured cost of the extracted OTA, and its findings 17 and 18 close the table. Each row below gives the failing case in our words, its severity, what the plan does about it, and the test or run that covers it. Where the part is not built yet, the row names the pending row that holds it open.
+The plan was reviewed once before any design work, from the requirements and the plan alone, with small models and short ngspice runs on the kit's models. A second review of the plan and the specification, by reading only, added the summing-node case (R2.1). A later round read the PLL plan and the CI budget against the measured cost of the extracted OTA and added findings 17 to 21. Each row below gives the failing case in our words, its severity, what the plan does about it, and the test or run that covers it. Where the part is not built yet, the row names the pending row that holds it open.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed once before any design work, from the requirements and the
      - The folded cascode slews each side with at most half the tail current, and with folding sources under the whole tail the branch that takes it cuts off. CFB kicks the output the wrong way at the charge dump, the switches and the high-cap corner slow it further. The first budget missed the 40 ns row by up to 2.6 times at ss.
      - blocker
      - Settling is predicted by a large-signal half-circuit step model (slew, kick, switch resistance up to 300 ohm, second pole) with gm/Id from the ss, 85 C tables, and I_fold >= 1.2 I_tail. Supply current is 2 I_fold plus bias.
-     - In part. ``polnyq size`` predicts both steps with the step model at every corner (31.9 ns at ss_3v0 for 1.7 V) with I_fold = 1.25 I_tail and 2 x 220 ohm in the dump path, and ``tests/test_ota_predictions.py`` holds the model within 30% of a transient of the schematic OTA in the integration-phase network at ss_3v0 for both steps. The settling bench on the whole integrator is not built yet (polnyq:bench:settling).
+     - ``benches/settling.sp`` on the extracted integrator at all seven corners through signoff: 20.3 to 31.9 ns for the 1 V step and 24.2 to 36.2 ns for the 1.7 V step (ss_3v0 the longest), 0.884 to 0.895 mA. ``polnyq predictions``, which ``.ci/run`` runs after signoff, holds the step model within 30% of the bench at ss_3v0 for both steps (27.8 and 31.9 ns against 31.9 and 36.2 ns) and the predicted supply within 10% (0.893 against 0.891 mA). ``tests/test_ota_predictions.py`` holds the model within 30% of the schematic OTA in the integration-phase network as well.
    * - 2
      - Flicker of the 3.3 V input devices is large: a 57/0.5 um nfet at 65 uA alone gives about 19 uV in band, so the pair breaks the 25 uV row.
      - blocker
@@ -36,7 +36,7 @@ The plan was reviewed once before any design work, from the requirements and the
      - Halving the input pair's W at fixed current moves gm by only 8 to 19%, so an honestly sized design fails neither settling nor noise under that fault.
      - major
      - No margin cap. The sizing tool predicts both rows under the fault, and an entry that neither row catches stays listed as a miss.
-     - In part. ``polnyq size`` prints both rows with the pair's W halved at the slowest corner: 34.1 against 31.9 ns for the 1.7 V step and 23.0 against 22.1 uV in band, so neither row is predicted to fail. The fault itself is not planted yet (polnyq:fault:input_w_halved).
+     - In part. ``polnyq size`` prints both rows with the pair's W halved at the slowest corner: 34.1 against 31.9 ns for the 1.7 V step and 23.0 against 22.1 uV in band, so neither row is predicted to fail. ``tests/faults/input_w_halved.patch`` leaves each pair device 24 of its 50 fingers and is aimed at settling_full. Under it the extracted bench read 39.5 ns at ss_3v0, so the row still holds, the fault is not caught and its entry runs only with ``--release``, where it fails the release (polnyq:fault:input_w_halved). The noise half waits for the noise bench.
    * - 6
      - Removing one C1 unit breaks the equal row and column counts of the array, so the build crashes instead of failing a row.
      - major
@@ -46,7 +46,7 @@ The plan was reviewed once before any design work, from the requirements and the
      - With the clocks stopped the summing nodes and the CMFB control node see only capacitors, so the operating point is arbitrary, and a single-ended probe reads mostly the common-mode loop.
      - major
      - The OTA is its own cell with a CMFB control port. DC and AC benches hold it with the capacitor network, a bench CMFB and an L-C DC path and probe differentially. Every bench checks its operating point and fails otherwise.
-     - In part. ``benches/loopgain.sp`` and ``benches/swing.sp`` hold the OTA with the capacitor network, a bench CMFB, an L-C DC path and a differential Tian probe, and check the operating point before they measure. ``tests/test_benches.py`` removes the DC path and sees the check fail, and holds the loop gain to the open-loop gain times beta within 1 dB. The stopped-clock case of the whole integrator waits for it (polnyq:compiler:integrator).
+     - In part. ``benches/loopgain.sp`` and ``benches/swing.sp`` hold the OTA with the capacitor network, a bench CMFB, an L-C DC path and a differential Tian probe, and check the operating point before they measure. ``tests/test_benches.py`` removes the DC path and sees the check fail, and holds the loop gain to the open-loop gain times beta within 1 dB. For the whole integrator, ``tests/test_settling_bench.py`` runs the settling bench without its .ic start and sees the operating-point check fail.
    * - 8
      - With a1 = 2/5 the first state peaks near 1.7 V differential at half scale, over the swing row, and at full scale equal to Vref the single-bit loop is unstable.
      - major
@@ -56,12 +56,12 @@ The plan was reviewed once before any design work, from the requirements and the
      - With a1 = 1/5 a 1 V output step needs 5 V of (u - y), so the settling step was undefined for the built loop.
      - major
      - The settling row takes a 1 V step of (u - y), and a second row the largest normal step (1.7 V).
-     - Not built yet (polnyq:bench:settling).
+     - ``benches/settling.sp`` dumps 1 V and 1.7 V of (u - y) in alternate signs and prints t_settle_ns and t_settle_full_ns at all seven corners on the extracted integrator (doc/integrator.md). Its post script fails a run whose two steps do not stand in the ratio 1.7 (``tests/test_settling_post.py``).
    * - 10
      - Faults and benches were estimated to take about 62 minutes on two cores against the 60-minute CI budget.
      - major
      - Every bench and fault is timed on the first extracted integrator and record lengths are set from that figure with 20% slack.
-     - In part. doc/ci_budget.md times every bench that exists on two cores and sums the planned ones from the measured cost of a timepoint. The faults that rebuild and re-extract are not built yet (polnyq:fault:c1_unit_removed, polnyq:fault:input_w_halved).
+     - In part. doc/ci_budget.md times every bench that exists on two cores and sums the planned ones from the measured cost of a timepoint. The closing note of the integrator's issue gives the two-core time of every bench. The C1 fault is not built yet (polnyq:fault:c1_unit_removed), and the W-halved fault runs only at a release.
    * - 11
      - The array count was written as 72 where the capacitors make 168 units after state scaling.
      - minor
@@ -71,17 +71,27 @@ The plan was reviewed once before any design work, from the requirements and the
      - Each capacitor samples the input against vcm and dumps against the reference, so charge balance puts the summing nodes at vcm + CM(ref) - CM(in). Nothing fixed the input and reference common modes, and 0.5 V apart they push the summing node far enough to cut off the input pair.
      - major
      - The spec states that inputs and references are both centred on vcm within 100 mV (``operating.cm_tolerance``). The settling bench must also run with the two common modes 100 mV off vcm in opposite directions, both ways round.
-     - Held in a short simulation with ideal switches and OTA (``studies/summing_cm``): the summing nodes settle at 0.5 V for the case above, and at 1.3 V and 1.7 V with the two common modes 100 mV off vcm in opposite directions. The rule is in the spec. The settling case stands in the pending row polnyq:bench:settling. The pair's input range is held by the OTA sizing (finding 16 below).
+     - Held in a short simulation with ideal switches and OTA (``studies/summing_cm``): the summing nodes settle at 0.5 V for the case above, and at 1.3 V and 1.7 V with the two common modes 100 mV off vcm in opposite directions. The rule is in the spec. The rows ``settling_cm`` and ``settling_full_cm`` of signoff/integrator.toml run the settling bench with cm_shift = -0.1 and +0.1 V (summing nodes at 0.9 and 0.5 V with vcmx = 0.7 V) at all seven corners on the extracted integrator, 36.7 ns at worst (ss_3v0, 1.7 V, summing nodes at 0.9 V). The pair's input range is held by the OTA sizing (finding 16 below).
    * - 12
      - The tables give the nfet folding sinks a gamma near 1.37, so gamma n_f comes to about 2.8 and kT/C asks for 22, 22 and 110 units, which 1.2 mA cannot settle. The dump-path switches take half the 40 ns and the CMFB's capacitors are in no budget.
      - major
      - gamma n_f is summed from the sized devices with each gamma from the tables, the sinks run at low gm/Id (L = 4 um, 1 uA/um), the white target is the row less the predicted flicker and a 10% margin, the dump-path switches are scaled with Cs and ota.ccm counts in the load.
-     - ``polnyq size`` gives gamma_nf = 2.25, 10, 10 and 50 units and 0.894 mA at most, and exits 0 only with noise, settling, gain, swing and supply met at every corner (``tests/test_ota.py``). ``tests/test_ota_ngspice.py`` holds the predicted supply current within 10% of ngspice at tt and ss_3v0. The settling bench's supply current is not measured yet (polnyq:bench:settling).
+     - ``polnyq size`` gives gamma_nf = 2.25, 10, 10 and 50 units and 0.894 mA at most, and exits 0 only with noise, settling, gain, swing and supply met at every corner (``tests/test_ota.py``). ``tests/test_ota_ngspice.py`` holds the predicted supply current within 10% of ngspice at tt and ss_3v0. The settling bench on the extracted integrator reads 0.884 to 0.895 mA, and ``polnyq predictions`` holds the prediction within 10% at ss_3v0 (0.893 against 0.891 mA).
    * - 13
      - The swing was drafted as the range with 60 dB of gain, not the locked row's 6 dB fall, and the tables had Vds at vdd/2 only.
      - major
      - The device tables gain Vds sweeps with body bias, and the swing is predicted and measured exactly as the row defines it.
      - ``benches/swing.sp`` at all seven corners through signoff (2.79 to 3.42 V on the schematic). ``tests/test_ota_predictions.py`` holds the bench within 10% of the predicted swing at tt_3v0.
+   * - 14
+     - The summing nodes and the CMFB's node have no DC path, and each dump removes only about 15% of a summing-node common-mode error, so three master periods leave 37% of a 0.38 V start error against the 50 mV operating-point check. The capacitors' 0.01% sigma is 20 uV on a 0.2 V increment, under what a reltol of 1e-3 resolves.
+     - major
+     - Every clocked run starts from .ic at the charge-balance point that the sizing gives, counts a short warm-up in its time and uses tight tolerances, which a matched-capacitor run of the delta bench proves by reading abs(delta) under 0.005%.
+     - In part. ``benches/settling.sp`` starts from .ic with the summing nodes at vcmx + CM(ref) - CM(in) and cmc near its balance point, runs three phases of warm-up in its 700 ns, checks the operating point at their end (50 mV) at every corner, and runs with reltol 1e-5. ``tests/test_settling_bench.py`` runs it on the schematic without the .ic line and sees the check fail (output common mode 3.2 V). The delta bench and its matched-capacitor case are not built yet (polnyq:bench:delta).
+   * - 15
+     - An FFT noise record with 5% rms scatter needs about 150 in-band bins, about 1 ms of clocked transient a run, which seven corners and a noise fault cannot fit in a 60-minute CI.
+     - blocker
+     - CI runs the short form (white part from the variance of phase-to-phase output increments, flicker from .noise, the scatter printed and covered by margin), and the long FFT record runs outside CI at every corner, with one corner comparing the two.
+     - Not built yet (polnyq:bench:noise). doc/ci_budget.md sets the record lengths from the measured cost of a timepoint.
    * - 16
      - At a 1.7 V summing node and 3.0 V the pfet pair leaves its tail 0.09 V at the slow-cold crossing, which the seven sign-off tables do not show.
      - major
@@ -97,3 +107,18 @@ The plan was reviewed once before any design work, from the requirements and the
      - major
      - The PLL is counted in doc/ci_budget.md and the lock record is fixed at the row plus 20 cycles plus margin, never shortened.
      - In part. doc/ci_budget.md counts the lock runs from an estimate, because no PLL deck exists yet. The lock bench and its post-script test with a never-locking record come with the VCO (polnyq:pll:vco).
+   * - 19
+     - Goals on the mismatch and lock-time figures would make stretch rows gate CI with no pending row to list them, and neither PFD fault moves the mismatch figure.
+     - major
+     - Only locked (at least 1) gets a goal, for the two PFD faults to fail. Mismatch and lock time stay stretch rows, measured and printed.
+     - Not built yet (polnyq:pll:pfd, polnyq:pll:chargepump).
+   * - 20
+     - The lock-time prediction was linear, while an event-driven model of the sized loop, starting from a filter at 0 V, locks up to twice as late.
+     - major
+     - Lock time is predicted with an event-driven model that includes acquisition, and held against the lock bench within 30% at tt and one extreme corner.
+     - Not built yet (polnyq:pll:sizing, polnyq:pll:vco).
+   * - 21
+     - The planned d_osc table extrapolates to zero frequency just below 0 V, where ngspice stalls or gives a spurious frequency, and the flipped-sense fault pins the control there. The PFD's sampling takes about 9 degrees off the continuous margin, and a single-pair idle-node buffer follows the output over part of the window only.
+     - minor
+     - Table points from -0.5 V to VDD + 0.5 V, positive and flat outside the 0.5 to 2.5 V window, a lock run fails when its control leaves that range, 60 degrees of sampled margin, and a buffer with a complementary input pair whose error is printed.
+     - Not built yet (polnyq:pll:vco, polnyq:pll:chargepump).

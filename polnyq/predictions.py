@@ -92,11 +92,11 @@ def compare(values, plan_record, corner=CORNER):
 def report(comparisons):
     lines = ["| row | corner | predicted | measured | error | limit | result |", "|---|---|---|---|---|---|---|"]
     for item in comparisons:
-        scale, unit = (1e-3, "mA") if item.row == "supply_current" else (1e-9, "ns")
+        scale, unit, digits = (1e-3, "mA", 3) if item.row == "supply_current" else (1e-9, "ns", 2)
         result = ("PASS" if item.passed else "FAIL") if item.held else "recorded"
         limit = f"{item.limit:.0%}" if item.held else ""
-        lines.append(f"| {item.row} | {item.corner} | {item.predicted / scale:.2f} {unit} | "
-                     f"{item.measured / scale:.2f} {unit} | {item.error:+.1%} | {limit} | {result} |")
+        lines.append(f"| {item.row} | {item.corner} | {item.predicted / scale:.{digits}f} {unit} | "
+                     f"{item.measured / scale:.{digits}f} {unit} | {item.error:+.1%} | {limit} | {result} |")
     return "\n".join(lines)
 
 
