@@ -7,12 +7,14 @@ import re
 import sys
 from pathlib import Path
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+# the OTA benches' post script, for its readers of ngspice's output
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from ota_post import NUMBER, PostError, read, scalar  # noqa: E402
+
 COLUMNS = ("time", "vod", "vocm", "xcm", "idd")
 
 # the deck's schedule: phase j runs from j * PHASE_S, its clock edge's 50% point EDGE_S later
 PHASE_S = 100e-9
-PERIOD_S = 200e-9
 EDGE_S = 0.5e-9
 # the last sample before the early phase opens the summing-node switch
 HOLD_S = 93e-9
@@ -30,26 +32,6 @@ DRIFT_S = 20e-9
 DRIFT_SHARE = 0.5
 # printed in place of a time when the operating point fails, so that the rows fail too
 FAILED_NS = 1000.0
-
-
-class PostError(Exception):
-    pass
-
-
-def read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise PostError(f"{path}: no such file")
-    return path.read_text(errors="replace")
-
-
-def scalar(text, name, path):
-    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text)
-    if len(found) != 1:
-        raise PostError(f"{path}: {name} printed {len(found)} times, expected once")
-    if not re.fullmatch(NUMBER, found[0]):
-        raise PostError(f"{path}: {name} = {found[0]!r} is not a number")
-    return float(found[0])
 
 
 def rows(text, path):

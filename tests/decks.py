@@ -36,3 +36,13 @@ def simulate(folder, text):
     if done.returncode != 0 or errors:
         pytest.fail(f"ngspice failed in {folder}: {errors[:3] or (done.stdout + done.stderr)[-500:]}")
     return folder
+
+
+def fake_ngspice(directory, body):
+    """A folder holding an `ngspice` shell script with this body, to put on PATH."""
+    folder = directory / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\n" + body + "\n")
+    script.chmod(0o755)
+    return folder

@@ -2,7 +2,7 @@ import importlib.util
 
 import pytest
 
-from tests.decks import ROOT, deck, simulate
+from decks import ROOT, deck, simulate
 
 SPEC = importlib.util.spec_from_file_location("settling_post", ROOT / "benches" / "settling_post.py")
 post = importlib.util.module_from_spec(SPEC)

@@ -136,7 +136,7 @@ def test_supply_takes_the_larger_period(tmp_path):
     ("time vod vocm xcm idd\n0 0 0 0 x\n1 0 0 0 0\n", "vcm_v = 1.5\nx_target_v = 0.7\n", "numbers"),
     ("time vod vocm xcm idd\n0 0 0 0 0\n1e-7 0 0 0 0\n", "vcm_v = 1.5\nx_target_v = 0.7\n", "outside the record"),
     ("", None, "no such file"),
-    ("", "x_target_v = 0.7\n", "vcm_v printed 0 times"),
+    ("", "x_target_v = 0.7\n", "no value printed for vcm_v"),
     ("", "vcm_v = 1.5\nx_target_v = nan?\n", "not a number"),
 ])
 def test_missing_or_garbled_input_fails(tmp_path, data, log, message):

@@ -16,6 +16,7 @@ from polnyq.sizing.capacitors import BOLTZMANN, EQUATIONS, SizingError
 from polnyq.sizing.ktc import NoiseError
 from polnyq.spec import load
 
+from decks import fake_ngspice
 from test_spec import write_spec
 
 REPO = Path(__file__).resolve().parents[1]
@@ -321,15 +322,6 @@ def test_on_resistances_from_the_operating_point():
 def test_bad_operating_point_fails(output, words):
     with pytest.raises(NoiseError, match=words):
         ktc.switch_from(output, 85.0, 1.5)
-
-
-def fake_ngspice(directory, body):
-    folder = directory / "bin"
-    folder.mkdir()
-    script = folder / "ngspice"
-    script.write_text("#!/bin/sh\n" + body + "\n")
-    script.chmod(0o755)
-    return folder
 
 
 def test_missing_ngspice_fails(tmp_path, monkeypatch):

@@ -13,6 +13,7 @@ from polnyq.sizing import ota, switches
 from polnyq.sizing.switches import Sweep, SwitchError
 from polnyq.spec import load
 
+from decks import fake_ngspice
 from test_spec import write_spec
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -276,15 +277,6 @@ def test_deck_sweeps_exactly_the_window(tmp_path):
 
 
 # ngspice missing or failing
-
-def fake_ngspice(directory, body):
-    folder = directory / "bin"
-    folder.mkdir()
-    script = folder / "ngspice"
-    script.write_text("#!/bin/sh\n" + body + "\n")
-    script.chmod(0o755)
-    return folder
-
 
 def test_missing_ngspice_fails(spec, tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))

@@ -15,7 +15,7 @@ On a fresh machine with the tools below, from the repository's root:
     make          # makes the venv, then builds the plan, every netlist and GDS into build/
     make test     # the tests; every expected failure is printed with its reason, as each is a listed miss
 
-`make signoff` runs the sign-off. `.ci/run` does all three as CI does. `make pictures` renders each cell's GDS into doc/ (`caparray.png`, `ota.png`).
+`make signoff` runs the sign-off. `.ci/run` does all three as CI does. `make pictures` renders the GDS of the array, the OTA, the CMFB and the whole integrator into doc/ (`caparray.png`, `ota.png`, `cmfb.png`, `integrator.png`).
 
 ## Tools
 
@@ -49,5 +49,5 @@ The Python packages are numpy, scipy, sympy, jinja2, klayout (for `klayout.db`),
 | netlists/ | committed generated SPICE of every cell, held equal to the rebuilt one |
 | benches/ | ngspice testbenches that signoff runs (loopgain, swing as one slow transient ramp, settling of the whole integrator) and their post scripts |
 | tests/ | pytest; cases/ for own inputs, faults/ for planted-fault patches |
-| doc/ | design notes (loop, sizing, layout), the CI budget, the cells' pictures and the review table |
+| doc/ | design notes (loop, sizing, the integrator, layout), the CI budget, the cells' pictures and the review table |
 | studies/ | short decks that check a case of the plan, with their results |

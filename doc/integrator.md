@@ -2,14 +2,14 @@
 
 The integrator is fully differential and double-sampled. Each side has two sampling capacitors, C1 and C2 (10 units, 1.862 pF), and one feedback capacitor CFB (50 units). In phase 1, C1 samples the input against vcmx while C2 dumps its charge, input minus reference, into CFB. In phase 2 the roles swap, so the output takes a new step on both phases, 10 MHz in all. Each dump moves the differential output by a1 (u - y) with a1 = 1/5, where u is the differential input that the capacitor sampled and y the differential reference of the phase in which it dumps. The bench chooses the reference as the single-bit feedback.
 
-The sampling is bottom-plate. Each capacitor's top plate switches between vcmx and its summing node on an early phase (phi1e, phi2e), which opens 3 ns before the phase that drives its bottom-plate switches, so the charge that a top-plate switch leaves behind does not depend on the signal. The summing nodes xp and xn are the OTA's inn and inp, and CFB runs from xp to outp and from xn to outn.
+The sampling is bottom-plate. Each capacitor's top plate switches between vcmx and its summing node on an early phase (phi1e, phi2e), which opens 3 ns before the phase that drives its bottom-plate switches, so the charge that a top-plate switch leaves behind does not depend on the signal. The summing nodes xp and xn are the OTA's inn and inp, and CFB runs from xp to outp and from xn to outn. The OTA cell also holds the wide-swing bias generator, which makes every bias voltage and `cmref` from the 10 uA on `ibias` (doc/sizing.md). doc/layout.md gives the floorplan of the block.
 
 | capacitor | samples (top to vcmx, bottom to the input) | dumps (top to the summing node, bottom to the reference) |
 |---|---|---|
 | C1 | phi1e, phi1 | phi2e, phi2 |
 | C2 | phi2e, phi2 | phi1e, phi1 |
 
-The switches are CMOS transmission gates of 10 um / 0.5 um fingers, sized by `polnyq plan` (doc/sizing.md, section "Switches"). The four switches of a capacitor's dump path are `switch_dump` (4 + 14 fingers, at most 208 ohm at ss, 3.0 V over the signal window), so that two of them in series with Cs take 0.78 ns of time constant. The input and vcmx switches are `switch_sample` (3 + 10 fingers, at most 289 ohm).
+The switches are CMOS transmission gates of 10 um / 0.5 um fingers, sized by `polnyq plan` (doc/sizing.md, section "Switches"). The two switches of each dump path (top plate to the summing node, bottom plate to the reference) are `switch_dump` (4 + 14 fingers, at most 208 ohm at ss, 3.0 V over the signal window), so that two of them in series with Cs take 0.78 ns of time constant. The input and vcmx switches are `switch_sample` (3 + 10 fingers, at most 289 ohm).
 
 ## Common-mode feedback
 
@@ -62,5 +62,48 @@ The rows `settling_cm` and `settling_full_cm` of signoff/integrator.toml hold th
 | ss_3v6 | 22.2 | 26.2 | 4.4 | 0.898 | 22.8 / 21.7 | 26.7 / 25.6 |
 | ff_3v0 | 15.6 | 19.3 | 3.6 | 0.888 | 15.9 / 15.4 | 19.6 / 19.1 |
 | ff_3v6 | 14.5 | 18.0 | 5.2 | 0.890 | 14.7 / 14.1 | 18.3 / 17.8 |
+
+`signoff run signoff/integrator.toml` gave, on the extracted integrator (1,217 devices, 14,733 wiring resistors) on 2026-12-24:
+
+| corner | t_settle_ns | t_settle_full_ns | vocm_err_mv | idd_ma | t_settle_ns at cm_shift -0.1 / +0.1 | t_settle_full_ns at cm_shift -0.1 / +0.1 |
+|---|---|---|---|---|---|---|
+| tt | 25.8 | 29.9 | 20.2 | 0.889 | 26.0 / 25.5 | 30.1 / 29.6 |
+| tt_3v0 | 26.5 | 30.6 | 22.3 | 0.888 | 26.7 / 26.4 | 30.9 / 30.5 |
+| tt_3v6 | 25.0 | 29.1 | 18.4 | 0.890 | 25.2 / 24.9 | 29.3 / 28.9 |
+| ss_3v0 | 31.9 | 36.2 | 20.0 | 0.891 | 32.3 / 31.6 | 36.7 / 35.8 |
+| ss_3v6 | 29.3 | 33.5 | 16.6 | 0.895 | 29.9 / 28.8 | 34.1 / 32.9 |
+| ff_3v0 | 21.6 | 25.5 | 27.1 | 0.884 | 21.7 / 21.4 | 25.7 / 25.4 |
+| ff_3v6 | 20.3 | 24.2 | 22.7 | 0.886 | 20.5 / 20.1 | 24.3 / 24.0 |
+
+| row | limit | worst | where | margin |
+|---|---|---|---|---|
+| settling | 40 ns | 31.9 ns | ss_3v0 | 20% |
+| settling_full | 40 ns | 36.2 ns | ss_3v0 | 9% |
+| output_cm | 50 mV | 27.1 mV | ff_3v0 | 46% |
+| supply_current | 1.2 mA | 0.895 mA | ss_3v6 | 25% |
+| settling_cm | 40 ns | 32.3 ns | ss_3v0, cm_shift -0.1 | 19% |
+| settling_full_cm | 40 ns | 36.7 ns | ss_3v0, cm_shift -0.1 | 8% |
+
+Extraction adds 6 to 8 ns to every step, mostly from the summing nodes' wiring (about 1 pF each in all, of which 0.6 pF lies inside the array) and the outputs' (1.4 pF each), which lower beta and load the OTA. The summing-node case costs at most 0.6 ns. The output common mode is the row that moves most. On the schematic it stays within 5 mV, while on the extracted block it alternates with the phase, about +5 to +12 mV at the end of the phases in which capacitor b serves and -15 to -20 mV where capacitor a serves, and it is still drifting by a few millivolts in the last 60 ns of a phase. We have not traced this further. It keeps 46% of its row.
+
+### The step model against the bench
+
+`polnyq predictions`, which `.ci/run` runs after signoff, compares the sizing's step model and supply current with signoff's figures of the extracted block. It holds ss_3v0 within 30% for settling and 10% for the supply and records the other corners:
+
+| corner | 1 V step, model / bench (ns) | 1.7 V step, model / bench (ns) | supply, predicted / bench (mA) |
+|---|---|---|---|
+| tt | 23.3 / 25.8 | 27.0 / 29.9 | 0.892 / 0.889 |
+| tt_3v0 | 23.6 / 26.5 | 27.4 / 30.6 | 0.891 / 0.888 |
+| tt_3v6 | 23.0 / 25.0 | 26.7 / 29.1 | 0.893 / 0.890 |
+| ss_3v0 | 27.8 / 31.9 | 31.9 / 36.2 | 0.893 / 0.891 |
+| ss_3v6 | 27.2 / 29.3 | 31.2 / 33.5 | 0.894 / 0.895 |
+| ff_3v0 | 19.4 / 21.6 | 22.9 / 25.5 | 0.885 / 0.884 |
+| ff_3v6 | 18.9 / 20.3 | 22.4 / 24.2 | 0.887 / 0.886 |
+
+The model reads 7 to 13% short on the extracted block and 12 to 31% long on the schematic, because it carries the budget's Cp and load but none of the extracted wiring. The supply agrees within 0.4% at every corner.
+
+### The input pair's W halved
+
+The planted fault tests/faults/input_w_halved.patch leaves each pair device 24 of its 50 fingers at the same tail current. The sizing predicts 30.2 and 34.1 ns at ss_3v0 for the exact half (doc/sizing.md). One run of the settling bench on the fault's extracted block at ss_3v0 (`signoff sim signoff/integrator.toml settling --corner ss_3v0` in a patched copy) read 35.4 and 39.5 ns, and 39.8 ns for the 1.7 V step with cm_shift = -0.1, so every row still holds by a few hundred picoseconds and the fault is not caught. Its `[[fault]]` entry is aimed at settling_full and runs only with `--release`, where it fails the release as signoff/pending says.
 
 `tests/test_settling_bench.py` runs the bench on the schematic at tt and again without the `.ic` line, where the operating-point check must fail (the output common mode then sits at 3.2 V). `tests/test_settling_post.py` holds the post script to exponential records whose settling time is tau ln 2000, with the slower step of each pair in both orders, the common-mode checks just inside and just past 50 mV, and missing and garbled files.
