@@ -12,6 +12,8 @@ The benches of the integrator are clocked transients, so their cost is the numbe
 | present layout | 7,794 | 54.0 | 13.5 |
 | schematic | | 12.0 | 3.0 |
 
+The whole integrator, extracted with wire resistance (14,733 resistors, 1,217 devices), costs more than the stand-in: its settling bench took 33.1 ms a point at tt (2,191 points in 72.6 s) and 36.8 ms at ss_3v0 (2,170 points in 79.8 s), against 7.8 ms a point on the schematic (1,800 points in 14.1 s at ss_3v0, one run on one core), run as in the next section. That is 2.5 times the stand-in's 13.5 ms and 4.5 times the schematic, where the estimate before layout was 20 ms.
+
 All three were run on two cores (`taskset -c 0,1`), two runs at a time, on 2026-12-23. The present layout takes 4.5 times the schematic's cost a point, against the aim of 2.5 times, and the aim of under 8,000 resistors is met.
 
 Most of the first layout's resistors came from its tap rings. Magic merges a group of contact cuts into one contact area only where the group is at least two cuts wide at the least spacing, and it kept every licon of the rings' single rows apart, about eight resistors a cut. The attempts, each extracted by `signoff extract` and timed on the same stand-in (up to six runs at a time on an eight-core machine, so the times compare roughly with one another but not with the table above):
@@ -30,65 +32,53 @@ Most of the first layout's resistors came from its tap rings. Magic merges a gro
 
 Under signoff's HSPICE mode some of these netlists left the first transient step after the operating point without a solution ("timestep too small" at 1e-14 s), and so did the present layout's signoff deck once. A 1 Tohm shunt from every node (`rshunt=1e12` in `[spice] options`) removed it in every case tried, and it moved the dc_gain figures by at most 0.0001 dB at every corner (the swing bench changed in the same step, so its figure was not compared). Strip contacts and riser vias hardly changed the resistor count that signoff's extraction writes, so they keep their full arrays.
 
-What is left is not in the resistors. A straight line through the first layout and the present one gives about 0.8 us a point for each resistor and still about 9 ms a point with none, so the rest lies in the extracted devices' own terminal nodes and the coupling capacitors, which the layout style cannot remove. The whole integrator adds the switches and the CMFB, which we estimate at 1.5 times the OTA's cost, about 20 ms a point.
+What is left is not in the resistors. A straight line through the first layout and the present one gives about 0.8 us a point for each resistor and still about 9 ms a point with none, so the rest lies in the extracted devices' own terminal nodes and the coupling capacitors, which the layout style cannot remove. Before it was laid out we estimated the whole integrator at 1.5 times the OTA's cost, about 20 ms a point, and it measured 33 to 37 ms (below).
 
 ## Benches that exist, one corner
 
-`studies/bench_cost/measure.py build/signoff/integrator/spec build/signoff/integrator.sim.loopgain/spec --corner tt`, under `taskset -c 0,1`, two runs at a time, on 2026-12-23, rerunning signoff's own decks of the present layout:
+Each bench's own deck of signoff's run of 2026-12-24 on eight cores (build/signoff/integrator/spec/BENCH/CORNER), rerun with signoff's .spiceinit under `taskset`, two runs at a time on two cores:
 
-| run (tt) | points | wall (s) | CPU (s) | gmin-stepping notices |
-|---|---|---|---|---|
-| loopgain (AC points) | 323 | 12.2 | 12.2 | 4 |
-| swing (ramp timepoints) | 494 | 12.1 | 12.1 | 1 |
-| settling stand-in, extracted | 4014 | 54.0 | 54.0 | 1 |
-| settling stand-in, schematic | 4014 | 12.0 | 12.0 | 0 |
+| run | points | wall (s) | gmin-stepping notices |
+|---|---|---|---|
+| settling, tt | 2,191 | 72.6 | 0 |
+| settling, ss_3v0 | 2,170 | 79.8 | 0 |
+| loopgain, tt | 323 | 9.7 | 4 |
+| swing, tt | 494 | 7.2 | 1 |
 
-The loopgain run's time goes mostly into its three operating points, each solved from scratch in HSPICE mode. The first layout's loopgain run took 51.9 s under the same conditions, and its swing bench, one AC operating point every 0.2 V, took minutes a corner and once 15 minutes.
+The settling bench is 700 ns of clocked transient, three phases of warm-up and four measured phases, about 3.1 points a nanosecond, and signoff runs it 21 times: at seven corners and again at each for cm_shift = -0.1 and +0.1 V.
 
 ## The whole CI today
 
-A clean clone of commit 6e7e42b ran `bash .ci/run` with CI=true and an empty HOME under `taskset -c 0,1` on 2026-12-23:
+A clean clone of commit db65776 ran `bash .ci/run` with CI=true and an empty HOME under `taskset -c 0,1` on 2026-12-24:
 
 | step | wall (s) |
 |---|---|
-| venv and packages | 77 |
-| `make test` (build, then 855 tests and 7 listed misses) | 546 |
-| `signoff run signoff/integrator.toml` | 145 |
-| whole run | 768 |
+| venv and packages | about 70 |
+| `make test` (build, then 1,107 tests and 7 listed misses) | 720 |
+| `signoff run signoff/integrator.toml` | 1,217 |
+| of that, the spec group (loopgain, swing and 21 settling runs) | 1,158 |
+| of that, drc, lvs and pex of seven cells | 164 |
+| whole run | 2,006 (33.4 minutes) |
 
-The run used 15.9 core-minutes, because pytest runs on one core. In signoff's run the spec group took 100 s for loopgain and swing at seven corners, and each swing corner printed at most one gmin-stepping notice (one at tt, tt_3v0 and ff_3v6, none at the others). A clean clone of the next commit (11ea291, which adds only this file, the review rows and a test file) took 86 s for the signoff run and 622 s in all on eight cores. The first layout's signoff run took 898 s on eight cores in an earlier CI, 9.5 minutes of it one swing operating point.
+The W-halved fault runs only with `--release` (doc/integrator.md), so this run did not repeat the settling row for it. At 36.8 ms a point it would add 7 runs of about 80 s, about 5 minutes on two cores, plus a rebuild and extraction of the block. The previous CI (commit 95dba4b, before the integrator) took 670 s.
 
 ## The planned benches
 
-The clocked benches give about two timepoints a nanosecond. A master-clock period is 200 ns.
+At 3.1 points a nanosecond and 35 ms a point on the extracted integrator:
 
-| run | runs | points a run | points | CPU-min at 13.5 ms | CPU-min at 20 ms |
-|---|---|---|---|---|---|
-| settling, warm-up and two steps (3 periods) | 7 | 1,200 | 8,400 | 1.9 | 2.8 |
-| noise, short form, 200 increments (100 periods) | 7 | 40,000 | 280,000 | 63.0 | 93.3 |
-| delta, 3 periods from the charge-balance point | 40 | 1,200 | 48,000 | 10.8 | 16.0 |
-| fault c1_unit_removed, the delta row again | 40 | 1,200 | 48,000 | 10.8 | 16.0 |
-| fault input_w_halved, the settling row again | 7 | 1,200 | 8,400 | 1.9 | 2.8 |
-| sum | | | 392,800 | 88.4 | 130.9 |
-
-The two spec faults also rebuild and re-extract a copy of the project, about a minute each. The PLL's sign-off run has no deck yet. Its lock record is fixed at the 20 us row plus 20 reference cycles (2 us) plus margin, about 25 us, and it runs at seven corners and again for each of the two PFD faults, nine runs. With the PFD and pump on the schematic (about 60 transistors) and the XSPICE VCO, which lowers trtol to 1, we estimate 4 points a nanosecond at 1 ms a point, 100 s a run and 15 CPU-minutes in all. That figure is an estimate and must be measured when the lock bench lands.
+| run | runs | points a run | points | CPU-min |
+|---|---|---|---|---|
+| noise, short form, 100 increments (50 periods) | 7 | 31,000 | 217,000 | 127 |
+| delta, 3 periods from the charge-balance point | 40 | 1,900 | 76,000 | 44 |
+| fault c1_unit_removed, the delta row again | 40 | 1,900 | 76,000 | 44 |
+| sum | | | 369,000 | 215 |
 
 ## Verdict
 
-After today's 12.8 minutes, 35 minutes of the 48 are left, about 70 core-minutes. The rebuilds of the two spec faults take about 2 and the PLL about 15 (estimated), which leaves 53 core-minutes for the integrator's clocked benches.
+Today's run takes 33.4 of the 48 minutes, which leaves 14.6 minutes, about 29 core-minutes, for noise, delta, the C1 fault and the PLL. The planned benches need about 215 core-minutes at the measured cost a point, seven times what is left, so the budget does not close. Neither cutting the noise record to 100 increments nor aiming the W-halved fault at the settling row closes it, since both are already counted. What is left to try, in the order we would take it:
 
-| noise record | cost a point | core-minutes needed | against 53 |
-|---|---|---|---|
-| 200 increments | 13.5 ms (the OTA and array, measured) | 88.4 | 35 over |
-| 200 increments | 20 ms (the whole integrator, estimated) | 130.9 | 78 over |
-| 100 increments | 13.5 ms | 56.9 | 4 over |
-| 100 increments | 20 ms | 84.3 | 31 over |
+1. Lower the cost a point of the extracted integrator. The OTA holds 7,783 of its 14,733 resistors, and the switch cells and the CMFB another 1,700 between them; the rest is the top cell's wiring and the array's plates.
+2. Run the tests on both cores. They take 720 s on one core.
+3. Shorten the settling bench, whose 21 runs take about 1,000 s of the spec group on two cores, for example by measuring both step sizes in fewer phases or by giving its warm-up one phase less.
 
-So the budget does not close. With 100 increments it closes at 12.7 ms a point on the whole integrator, which needs the switches and the CMFB to cost almost nothing beyond the OTA, so it will not close on the layout alone either. What would close it, in the order we would take it:
-
-1. The noise short form runs 100 increments a corner (7% rms scatter), and the white-noise target of the sizing is lowered to cover the larger scatter. The design gets stronger and the noise row stays as it is.
-2. The W-halved fault is aimed at the settling row (8,400 points), never at the noise row (280,000 at 200 increments).
-3. The tests run on both cores. They take 546 s on one core today, and halving that gives back about 4.5 minutes of wall time, which at 100 increments covers a whole integrator at about 14.8 ms a point.
-4. The whole integrator's cost a point is measured as soon as it is extracted, in this file's first table, before its benches are given their records.
-
-The settling, noise and delta benches take their records from the table above: settling 3 master-clock periods a corner (a warm-up and the two steps), noise 100 increments (50 periods) a corner, delta 3 periods a sample from the charge-balance point. Where the measured cost a point of the whole integrator leaves the sums open, the issue that builds the bench says by how much.
+The noise and delta benches take their records from this file when they are built, and the issue that builds them says by how much the sums stay open.

@@ -81,7 +81,7 @@ The planted fault of a later issue halves the pair's W at fixed current. At the 
 | nominal | 2.269 | 27.8 | 31.9 | 2.240 | 21.42 | 5.28 | 22.06 |
 | W/2 | 1.996 | 30.2 | 34.1 | 2.540 | 22.00 | 6.70 | 23.00 |
 
-gm1 falls by 12% because the pair is in moderate inversion, and neither the 40 ns settling rows nor the 25 uV noise row is predicted to fail. No margin is taken from the design for it.
+gm1 falls by 12% because the pair is in moderate inversion, and neither the 40 ns settling rows nor the 25 uV noise row is predicted to fail. No margin is taken from the design for it. The planted fault (tests/faults/input_w_halved.patch, 24 of 50 fingers a device) read 35.4 and 39.5 ns on the extracted block at ss_3v0, 4 to 5 ns over the model as the nominal design is, so it is not caught (doc/integrator.md).
 
 ## Predictions against ngspice
 
@@ -97,8 +97,11 @@ Each figure that the sizing predicts is held against an ngspice run of the gener
 | swing at tt_3v0 | same, swing bench | 3.01 V | 3.02 V | 10% |
 | settling of the 1 V step at ss_3v0 | same, transient of the loop-gain fixture, 10 ps reference step | 25.7 ns | 25.2 ns | 30% |
 | settling of the 1.7 V step at ss_3v0 | same | 29.4 ns | 28.8 ns | 30% |
+| settling of the 1 V step at ss_3v0, whole integrator | `polnyq predictions` after signoff, settling bench on the extracted block | 27.8 ns | 31.9 ns | 30% |
+| settling of the 1.7 V step at ss_3v0, whole integrator | same | 31.9 ns | 36.2 ns | 30% |
+| supply current at ss_3v0, whole integrator | same | 0.893 mA | 0.891 mA | 10% |
 
-The transient uses the nominal MIM, because the ss section of the kit's library does, so its times are shorter than the 27.8 and 31.9 ns that the sizing predicts with the high-cap MIM of the ss sign-off corners. Its summing nodes start at vcmx through the servo inductors, which are open on this time scale, and the tolerances are tightened (reltol 1e-6) to resolve 0.05% of a 0.2 V step.
+The whole integrator's figures come from signoff's run of 2026-12-24 and doc/integrator.md gives every corner. The transient of the OTA fixture uses the nominal MIM, because the ss section of the kit's library does, so its times are shorter than the 27.8 and 31.9 ns that the sizing predicts with the high-cap MIM of the ss sign-off corners. Its summing nodes start at vcmx through the servo inductors, which are open on this time scale, and the tolerances are tightened (reltol 1e-6) to resolve 0.05% of a 0.2 V step.
 
 `signoff sim signoff/integrator.toml loopgain --schematic` and the same for swing gave, at the seven corners:
 
