@@ -61,7 +61,7 @@ The plan was reviewed once before any design work, from the requirements and the
      - Faults and benches were estimated to take about 62 minutes on two cores against the 60-minute CI budget.
      - major
      - Every bench and fault is timed on the first extracted integrator and record lengths are set from that figure with 20% slack.
-     - In part. doc/ci_budget.md times every bench that exists on two cores and sums the planned ones from the measured cost of a timepoint. The closing note of the integrator's issue gives the two-core time of every bench. The C1 fault is not built yet (polnyq:fault:c1_unit_removed), and the W-halved fault runs only at a release.
+     - In part. doc/ci_budget.md times every bench that exists on two cores and sums the planned ones from the measured cost of a timepoint. doc/ci_budget.md gives the two-core time of every bench of the whole integrator and of the CI run with it (33.4 minutes). The C1 fault is not built yet (polnyq:fault:c1_unit_removed), and the W-halved fault runs only at a release.
    * - 11
      - The array count was written as 72 where the capacitors make 168 units after state scaling.
      - minor
