@@ -283,21 +283,26 @@ def stepping_notices(text):
     return len(STEPPING.findall(text))
 
 
+def numeric_rows(lines, header, path):
+    """The rows of a wrdata table under its header line, each as many numbers as the header has names."""
+    found = lines[0].split() if lines else []
+    if found != list(header):
+        raise PostError(f"{path}: header is not {' '.join(header)}: {' '.join(found)!r}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if len(words) != len(header) or not all(re.fullmatch(NUMBER, word) for word in words):
+            raise PostError(f"{path}: line {number} is not {len(header)} numbers: {line.strip()!r}")
+        rows.append(tuple(float(word) for word in words))
+    return rows
+
+
 def ramp_rows(path, log_text, log):
     """(time, vod, vid, setpoint) of every row that the deck wrote, checked against the count it printed."""
     count = re.findall(r"(?m)^swing_rows\s+(\S+)\s*$", log_text)
     if len(count) != 1 or not re.fullmatch(NUMBER, count[0]):
         raise PostError(f"{log}: no swing_rows line with the number of rows")
-    lines = read(path).splitlines()
-    header = lines[0].split() if lines else []
-    if header != RAMP_HEADER:
-        raise PostError(f"{path}: header is not {' '.join(RAMP_HEADER)}: {' '.join(header)!r}")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        if len(words) != len(RAMP_HEADER) or not all(re.fullmatch(NUMBER, word) for word in words):
-            raise PostError(f"{path}: line {number} is not {len(RAMP_HEADER)} numbers: {line.strip()!r}")
-        rows.append(tuple(float(word) for word in words))
+    rows = numeric_rows(read(path).splitlines(), RAMP_HEADER, path)
     if len(rows) != int(float(count[0])):
         raise PostError(f"{path}: {len(rows)} rows where the deck wrote {count[0]}")
     if len(rows) < 3:

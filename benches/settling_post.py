@@ -3,13 +3,12 @@
 
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
 # the OTA benches' post script, for its readers of ngspice's output
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from ota_post import NUMBER, PostError, read, scalar  # noqa: E402
+from ota_post import PostError, numeric_rows, read, scalar  # noqa: E402
 
 COLUMNS = ("time", "vod", "vocm", "xcm", "idd")
 
@@ -35,15 +34,9 @@ FAILED_NS = 1000.0
 
 
 def rows(text, path):
-    lines = [line for line in text.splitlines() if line.strip()]
-    if not lines or lines[0].split() != list(COLUMNS):
-        raise PostError(f"{path}: the header is not {' '.join(COLUMNS)}")
     found = []
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        if len(words) != len(COLUMNS) or not all(re.fullmatch(NUMBER, word) for word in words):
-            raise PostError(f"{path}, line {number}: {line.strip()!r} is not {len(COLUMNS)} numbers")
-        values = tuple(float(word) for word in words)
+    table = numeric_rows([line for line in text.splitlines() if line.strip()], COLUMNS, path)
+    for number, values in enumerate(table, 2):
         if not all(math.isfinite(value) for value in values):
             raise PostError(f"{path}, line {number}: not finite")
         if found and values[0] <= found[-1][0]:

@@ -35,6 +35,7 @@ def window(low, high, step=switches.STEP_V):
 
 def deck(library, netlist, cell, vdd, temp_c, volts):
     """Both ends of the switch at each window voltage, held DELTA_V apart, gates fully on."""
+    step = (volts[-1] - volts[0]) / (len(volts) - 1) if len(volts) > 1 else switches.STEP_V
     return "\n".join([
         f"* on-resistance of {cell} at {temp_c:g} C",
         f".lib {library} {PROCESS}",
@@ -49,7 +50,7 @@ def deck(library, netlist, cell, vdd, temp_c, volts):
         f"vminus mid b {DELTA_V / 2:g}",
         f"x1 {' '.join(PORTS)} {cell}",
         ".control",
-        f"dc vin {volts[0]:g} {volts[-1] + switches.STEP_V / 2:g} {switches.STEP_V:g}",
+        f"dc vin {volts[0]:g} {volts[-1] + step / 2:g} {step:g}",
         "set wr_singlescale",
         "wrdata ron.txt i(vplus)",
         ".endc", ".end", ""])
