@@ -55,8 +55,9 @@ tables: venv
 test: all
 	$(PYTHON) -m pytest -q -rx tests
 
+# the delta bench's post script needs the venv's python3 first on PATH
 signoff: all
-	signoff run signoff/integrator.toml
+	PATH="$(abspath $(VENV))/bin:$$PATH" signoff run signoff/integrator.toml
 
 clean:
 	rm -rf build

@@ -33,9 +33,9 @@ DRIFT_SHARE = 0.5
 FAILED_NS = 1000.0
 
 
-def rows(text, path):
+def rows(text, path, columns=COLUMNS):
     found = []
-    table = numeric_rows([line for line in text.splitlines() if line.strip()], COLUMNS, path)
+    table = numeric_rows([line for line in text.splitlines() if line.strip()], columns, path)
     for number, values in enumerate(table, 2):
         if not all(math.isfinite(value) for value in values):
             raise PostError(f"{path}, line {number}: not finite")
