@@ -59,7 +59,14 @@ test: all
 signoff: all
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff run signoff/integrator.toml
 
+# A new-seed draw of the delta bench's 40 samples, outside CI: a score, not a gate.
+mc-draw: all
+	test -n "$(SEED)" || { echo "make mc-draw needs SEED=N" >&2; exit 2; }
+	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim signoff/integrator.toml delta --samples 40 --seed $(SEED) \
+		--out build/mc-draw
+	$(PYTHON) -m polnyq mc-count build/mc-draw --seed $(SEED)
+
 clean:
 	rm -rf build
 
-.PHONY: all venv plan netlists gds loop check-rings pictures tables test signoff clean
+.PHONY: all venv plan netlists gds loop check-rings pictures tables test signoff mc-draw clean

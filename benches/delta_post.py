@@ -95,17 +95,20 @@ def measure(folder, spec_path=SPEC):
     data = rows(read(data_path), data_path, COLUMNS)
     lines, failures = [], []
 
-    # operating point after the warm-up and at the end
-    for phase in (WARM_UP_PHASES, len(SCHEDULE)):
+    # operating point at the end of every measured phase; the first CMFB swaps after the start
+    # still move the output common mode by up to 50 mV in phase 1
+    worst = {"output common mode": (0.0, 0), "summing nodes": (0.0, 0)}
+    for phase in range(WARM_UP_PHASES + 1, len(SCHEDULE) + 1):
         time = phase * PHASE_S + READ_S
-        vocm = at(data, 2, time, data_path)
-        xcm = at(data, 3, time, data_path)
-        lines.append(f"delta: after phase {phase} the output common mode is {vocm:.4f} V and the summing nodes "
-                     f"{xcm:.4f} V (target {target:g} V)")
-        if abs(vocm - vcm) > CM_LIMIT_V:
-            failures.append(f"phase {phase}: output common mode {abs(vocm - vcm) * 1e3:.1f} mV from vcm")
-        if abs(xcm - target) > CM_LIMIT_V:
-            failures.append(f"phase {phase}: summing nodes {abs(xcm - target) * 1e3:.1f} mV from {target:g} V")
+        errors = {"output common mode": at(data, 2, time, data_path) - vcm,
+                  "summing nodes": at(data, 3, time, data_path) - target}
+        for name, error in errors.items():
+            if abs(error) > abs(worst[name][0]):
+                worst[name] = (error, phase)
+    for name, (error, phase) in worst.items():
+        lines.append(f"delta: {name} at most {error * 1e3:+.1f} mV from target (phase {phase})")
+        if abs(error) > CM_LIMIT_V:
+            failures.append(f"phase {phase}: {name} {abs(error) * 1e3:.1f} mV from target")
 
     rises = increments(data, data_path)
     for phase, ((name, step), rise) in enumerate(zip(SCHEDULE, rises), 1):

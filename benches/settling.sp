@@ -53,9 +53,11 @@ cln outn 0 {cl}
 
 .csparam vcm_v = {vcm}
 .csparam x_target_v = {x_target}
+* A 10 ns step limit moved the settling times by 0.05 ns from 1 ns at ss_3v0 and saved a fifth of
+* the points; a looser reltol moved them by up to 0.8 ns.
 .options reltol=1e-5
 .control
-tran 0.1n 700n 0 1n
+tran 0.1n 700n 0 10n
 let vod = v(outp) - v(outn)
 let vocm = (v(outp) + v(outn))/2
 let xcm = (v(xdut.xp) + v(xdut.xn))/2

@@ -67,6 +67,11 @@ def command_predictions(args):
     return predictions.run(args.values, args.plan)
 
 
+def command_mc_count(args):
+    from polnyq import draw
+    return draw.run(args.folder, args.seed, args.limits)
+
+
 def command_flicker(args):
     from polnyq.sizing import flicker
     return flicker.main([args.spec, "--tables", args.tables])
@@ -124,6 +129,12 @@ def main(argv=None):
     sub.add_argument("values", nargs="?", default="build/signoff/integrator/spec/values.csv")
     sub.add_argument("--plan", default="build/plan/integrator.json")
     sub.set_defaults(run=command_predictions)
+
+    sub = commands.add_parser("mc-count", help="samples of a new-seed delta draw that fall outside the delta row")
+    sub.add_argument("folder", help="the --out folder of signoff sim")
+    sub.add_argument("--seed", required=True)
+    sub.add_argument("--limits", default="signoff/integrator.limits.toml")
+    sub.set_defaults(run=command_mc_count)
 
     args = parser.parse_args(argv)
     try:

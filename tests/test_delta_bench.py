@@ -27,8 +27,10 @@ TARGET = 0.7
 
 # made-up records
 
-def record(folder, gains=(A1, A1), offsets=(0.0, 0.0), vocm=(VCM, VCM), xcm=(TARGET, TARGET), log=None):
-    """A delta.data whose output moves as the deck's schedule says, read at every phase's end."""
+def record(folder, gains=(A1, A1), offsets=(0.0, 0.0), vocm=None, xcm=None, log=None):
+    """A delta.data whose output moves as the deck's schedule says, read at every phase's end.
+
+    vocm and xcm map a phase to its common-mode value; the others sit on target."""
     folder.mkdir(parents=True, exist_ok=True)
     paths = dict(zip(("c1", "c2"), zip(gains, offsets)))
     level = A1 / 2
@@ -38,7 +40,8 @@ def record(folder, gains=(A1, A1), offsets=(0.0, 0.0), vocm=(VCM, VCM), xcm=(TAR
             name, step = post.SCHEDULE[phase - 1]
             gain, offset = paths[name]
             level += gain * step + offset
-        common, summing = (vocm[0], xcm[0]) if phase <= post.WARM_UP_PHASES else (vocm[1], xcm[1])
+        common = (vocm or {}).get(phase, VCM)
+        summing = (xcm or {}).get(phase, TARGET)
         for shift in (-2e-9, 0, 2e-9):
             time = phase * post.PHASE_S + post.READ_S + shift
             if time >= 0:
@@ -80,15 +83,25 @@ def test_offsets_drop_out_of_the_gains(tmp_path):
     assert found["offset_c2_uv"] == pytest.approx(-250, rel=1e-6)
 
 
-@pytest.mark.parametrize("shift, fails", [(0.0499, False), (0.0501, True)])
+@pytest.mark.parametrize("shift, fails", [(0.0499, False), (0.0501, True), (-0.0501, True)])
 @pytest.mark.parametrize("where", ["vocm", "xcm"])
-@pytest.mark.parametrize("when", [0, 1])
-def test_operating_point_limit(tmp_path, shift, fails, where, when):
-    values = [VCM, VCM] if where == "vocm" else [TARGET, TARGET]
-    values[when] += shift
-    found = figures(post.measure(record(tmp_path, **{where: tuple(values)})))
+@pytest.mark.parametrize("phase", [2, 7])
+def test_operating_point_limit(tmp_path, shift, fails, where, phase):
+    base = VCM if where == "vocm" else TARGET
+    found = figures(post.measure(record(tmp_path, **{where: {phase: base + shift}})))
     assert (found["delta"] == post.FAILED_DELTA) == fails
     assert (found["sqnr_db"] == post.FAILED_SQNR_DB) == fails
+
+
+def test_warm_up_phase_is_not_checked(tmp_path):
+    found = figures(post.measure(record(tmp_path, vocm={1: VCM - 0.08}, xcm={1: TARGET - 0.08})))
+    assert found["delta"] != post.FAILED_DELTA
+
+
+@pytest.mark.parametrize("errors", [(0.02, -0.03), (-0.03, 0.02)])
+def test_worst_common_mode_in_both_orders(tmp_path, errors):
+    lines = post.measure(record(tmp_path, vocm={3: VCM + errors[0], 5: VCM + errors[1]}))
+    assert any("output common mode at most -30.0 mV" in line for line in lines)
 
 
 @pytest.mark.parametrize("gain, fails", [(A1 * 1.2499, False), (A1 * 1.2501, True), (A1 * 0.7501, False),

@@ -107,3 +107,44 @@ The model reads 7 to 13% short on the extracted block and 12 to 31% long on the 
 The planted fault tests/faults/input_w_halved.patch leaves each pair device 24 of its 50 fingers at the same tail current. The sizing predicts 30.2 and 34.1 ns at ss_3v0 for the exact half (doc/sizing.md). One run of the settling bench on the fault's extracted block at ss_3v0 (`signoff sim signoff/integrator.toml settling --corner ss_3v0` in a patched copy) read 35.4 and 39.5 ns, and 39.8 ns for the 1.7 V step with cm_shift = -0.1, so every row still holds by a few hundred picoseconds and the fault is not caught. Its `[[fault]]` entry is aimed at settling_full and runs only with `--release`, where it fails the release as signoff/pending says.
 
 `tests/test_settling_bench.py` runs the bench on the schematic at tt and again without the `.ic` line, where the operating-point check must fail (the output common mode then sits at 3.2 V). `tests/test_settling_post.py` holds the post script to exponential records whose settling time is tau ln 2000, with the slower step of each pair in both orders, the common-mode checks just inside and just past 50 mV, and missing and garbled files.
+
+## Delta bench
+
+Double sampling works only while the two paths have the same gain. The paper's equation (3) scales the first integrator's input term by 1 + (-1)^n delta, and `benches/delta.sp` measures delta = (g_odd - g_even)/(g_odd + g_even) on the extracted block, with C1's transfers as the odd ones. The run starts 10 ns before C1's sampling phase ends, so the operating point holds C1 sampled and C2 just transferred, and every phase of the record is a whole transfer. The input is held at zero and the reference is set before each phase:
+
+| phase | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|
+| path | C1 | C2 | C1 | C2 | C1 | C2 | C1 |
+| u - y (V) | -1 | +1 | -1 | 0 | +1 | -1 | +1 |
+| role | warm-up | measured | measured | measured | measured | measured | measured |
+
+The output toggles between -0.1 and +0.1 V differential. The zero step of phase 4 swaps the two paths' directions, so each path moves both ways over the same range, and a least-squares fit of each path's three increments against (u - y) gives its gain with its offset (charge injection, OTA offset) taken out. Without that, a 200 uV difference of offsets between the paths would read as delta = 1e-3. With a 3-level walk (0, +-0.2 V) instead, one path always moves towards zero and the other away from it, and the OTA's finite gain then reads as delta = 1e-4 on a matched schematic, so the toggle is used. The first transfer after the operating point is about 25 uV off the later ones, which is why phase 1 is a warm-up. The three master periods after it are the record.
+
+The increments must resolve 20 uV on 0.2 V. The deck runs with reltol = 1e-4, abstol = 1e-14 and vntol = 1e-8, and `tests/test_delta_bench.py` proves it on the matched schematic, which must read abs(delta) under 5e-5. At tt the matched schematic read:
+
+| reltol | step limit | points | delta |
+|---|---|---|---|
+| 1e-3 | 10 ns | 435 | -2.9e-4 |
+| 1e-4 (used) | 10 ns | 731 | -0.9e-5 |
+| 1e-4 | 30 ns | 700 | -5.2e-5 |
+| 1e-5 | 10 ns | 1,302 | -1.1e-5 |
+| 1e-6 | 10 ns | 2,447 | -1.1e-5 |
+
+The extracted block at tt read -8.3e-5 at reltol 1e-4 and -8.4e-5 at 1e-5, and failed to converge at 1e-6. The post script (`benches/delta_post.py`) checks the output common mode and the summing nodes at the end of every measured phase (50 mV), but not after phase 1, where the first CMFB swaps still pull the output common mode up to 50 mV low (42 mV in the worst of the 40 samples, -25 mV at most later), each path's gain against a1 (25%) and the zero step (1% of a step), and prints delta = 1 and sqnr_db = 0 when a check fails. It then runs the behavioural type II loop of `polnyq.loop` with the measured delta (half-scale sine, Hann window over 2^16 samples, OSR 32) and prints sqnr_db, the stretch row. Because it imports the loop model, signoff must find the project's venv first on PATH, which `.ci/run` and `make signoff` arrange.
+
+The locked row runs 40 fixed-seed samples at tt, with the kit's MIM and transistor mismatch. `signoff run signoff/integrator.toml` on branch issue12 on 2026-12-24 gave:
+
+| figure | value |
+|---|---|
+| delta, mean of 40 samples | -8.76e-5 |
+| delta, sigma | 7.66e-5 |
+| mean - 3 sigma, mean + 3 sigma | -3.17e-4, +1.42e-4 (row: -3e-3 to +3e-3) |
+| delta, least and greatest sample | -2.58e-4, +4.4e-5 |
+| offset of C1's transfers less C2's, mean and sigma | 217 uV, 26 uV |
+| sqnr_db, least and greatest sample | 42.60, 43.19 dB (stretch row: at least 40) |
+
+The mean of -8.8e-5 is the layout's own. The C1 and C2 top-plate nets differ by 4.8 fF (p) and 7.0 fF (n) of wiring (doc/layout.md), and the mismatch of ten MIM units a capacitor, about 0.05% a unit, accounts for most of the sigma. The paths' offsets differ by about 217 uV a transfer, which is a tone at half the sampling rate and folds no noise, so it stays out of delta.
+
+With one C1 unit of a side turned into an in-place dummy (`capacitors.in_place_dummies`), the unit counts give delta = (n_C1p + n_C1n - n_C2p - n_C2n)/(n_C1p + n_C1n + n_C2p + n_C2n) = -1/39, and with one unit on each side -1/(2 n_C1 - 1) = -1/19. `tests/test_delta_bench.py` holds the schematic within 10% of both (it read -2.59% against -2.56% for one side). The planted fault tests/faults/c1_unit_removed.patch marks one unit of C1p in the spec, and its `[[fault]]` entry must fail spec:delta.
+
+`make mc-draw SEED=N` runs the 40 samples again with another draw of the kit's mismatch (`signoff sim ... --seed N`) and prints how many samples fall outside the row's bounds. It is a score outside CI, never a gate.
