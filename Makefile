@@ -58,7 +58,13 @@ test: all
 signoff: all
 	signoff run signoff/integrator.toml
 
+# The noise bench's long record with its FFT, at every corner, outside CI. On the extracted integrator
+# it takes hours a corner; NOISE_FLAGS="--schematic --corner tt" runs one corner of the schematic.
+NOISE_PHASES ?= 9600
+noise-long: all
+	signoff sim signoff/integrator.toml noise --at noise_phases=$(NOISE_PHASES) $(NOISE_FLAGS)
+
 clean:
 	rm -rf build
 
-.PHONY: all venv plan netlists gds loop check-rings pictures tables test signoff clean
+.PHONY: all venv plan netlists gds loop check-rings pictures tables test signoff noise-long clean

@@ -107,3 +107,89 @@ The model reads 7 to 13% short on the extracted block and 12 to 31% long on the 
 The planted fault tests/faults/input_w_halved.patch leaves each pair device 24 of its 50 fingers at the same tail current. The sizing predicts 30.2 and 34.1 ns at ss_3v0 for the exact half (doc/sizing.md). One run of the settling bench on the fault's extracted block at ss_3v0 (`signoff sim signoff/integrator.toml settling --corner ss_3v0` in a patched copy) read 35.4 and 39.5 ns, and 39.8 ns for the 1.7 V step with cm_shift = -0.1, so every row still holds by a few hundred picoseconds and the fault is not caught. Its `[[fault]]` entry is aimed at settling_full and runs only with `--release`, where it fails the release as signoff/pending says.
 
 `tests/test_settling_bench.py` runs the bench on the schematic at tt and again without the `.ic` line, where the operating-point check must fail (the output common mode then sits at 3.2 V). `tests/test_settling_post.py` holds the post script to exponential records whose settling time is tau ln 2000, with the slower step of each pair in both orders, the common-mode checks just inside and just past 50 mV, and missing and garbled files.
+
+## Noise bench
+
+The noise row holds the input-referred noise from 20 Hz to 156.25 kHz under 25 uV at every corner. `benches/noise.py` measures it as a command bench of signoff/integrator.toml. It runs two decks in the run folder, one after the other, each with its own `.spiceinit` (HSPICE mode, one thread) and signoff's header and cells included. Every `.param` of the decks that carries a `$ plan.key` comment is written in from the plan record before the run, and `tests/test_noise_bench.py` holds the decks' own values to the record, so a deck run by hand agrees too. The script uses the standard library only, since signoff's python3 may have no numpy.
+
+### Static phases
+
+`benches/noise_static.sp` runs ngspice .noise on two networks in which every closed switch is a resistor, the worst on-resistance that the sizing found for its cell (288.5 ohm for `switch_sample`, 208.4 ohm for `switch_dump`). A fully-on 3.3 V nfet reads kT/C low in .noise, which is why no transistor switch is left in. The deck selects the sparse solver, because ngspice's noise analysis does not run under KLU.
+
+The sampling network holds all four sampling capacitors of an extra `caparray` between an ideal source at vcm and vcmx, each through two sample-switch resistances. The noise across each capacitor is integrated from 1 kHz to 10 THz, far past the RC corner on both sides. Our integral must agree with ngspice's `onoise_total` within 1%.
+
+The transfer network is the loop-gain bench's fixture (bench CMFB on `cmc` and the L-C servo of the summing nodes) with C2 transferring through two dump-switch resistances while C1 samples, then the other way round (`alterparam path`). What a transfer leaves behind is the charge that its capacitor takes away when the top plate opens, so the noise that the later phases keep is the differential noise across the transferring capacitor, not the noise at the output. Note that the output noise would count the OTA's noise with the noise gain 1/beta. Referred to the reference through a1, it read 80.8 uV of white noise on the schematic at tt against 19.6 uV from the sizing. The white part is S(f_w) f_w plus the integral of S from f_w = 1 MHz up, so the flicker part below 1 MHz is not counted as white. The flicker part is the input-referred density at a 0 V source in series with the OTA's `inp`, integrated over the band after its value at f_w has been taken off.
+
+### Clocked run
+
+`benches/noise_clocked.sp` runs the extracted integrator with the settling bench's clocks 5.5 ns later, so that phi1e and phi2e fall through 50% at every multiple of 100 ns. trnoise takes a new value exactly there (it interpolates linearly between its points and places a breakpoint at each), so each top-plate switch freezes exactly one draw. Four trnoise sources are added to the inputs and references through behavioural sources. A trnoise source in series with another voltage source ended the run with "timestep too small" at the first bottom-plate opening, at reltol 1e-3 and 1e-4 alike.
+
+| source | rms of each side |
+|---|---|
+| inp, inn | the largest sampled kT/C of the four capacitors |
+| refp, refn | the larger transfer's white noise across the capacitors, divided by sqrt(2) |
+
+Phase k ends at k x 100 ns. The reference changes 4 to 5 ns after a phase ends, between the bottom plates opening and the next phase.
+
+| phase | 1 | 2 | 3 | 4 | 5 | 6 | 7 to 6 + N |
+|---|---|---|---|---|---|---|---|
+| path | C2 | C1 | C2 | C1 | C2 | C1 | alternating |
+| u - y (V) | 0 | +1 | -1 | -1 | +1 | 0 | 0 |
+| role | warm-up, operating point checked | gain | gain | gain | gain | settles | quiet |
+
+The run starts from `.ic` at the charge-balance point with the output at zero. `cmc` starts at the control voltage that the static phases' fixture found at the same corner. The SC CMFB divides an error of that start by about 5 onto the output common mode, and the settling bench's vdd - 1.33 V put it 122 mV off vcm at the end of the first phase at ss_3v0.
+
+### Analysis
+
+The output is read 2 ns after each top-plate switch opens, while it holds and before the bottom plates open. Read 1 ns before the opening it still lags the trnoise ramp, and read 4 to 5 ns after it the gap's switching moved the extracted integrator's step gain by up to 2%. For each quiet phase k the increment is fitted as
+
+    dy_k = c_path + b_u n_u(t_k-1) - b_y n_y(t_k)
+
+with n_u and n_y the differential input and reference noise, since the input was frozen at the end of the phase before and the reference at the end of this one. The gain phases give each path's gain from its +1 V and -1 V steps, with the fitted noise taken out, and g is their mean.
+
+| figure | meaning |
+|---|---|
+| vn_white_uv | sqrt((b_u^2 sigma_u^2 + b_y^2 sigma_y^2) / (g^2 OSR)), sigma the injected differential rms; the increments' variance with this run's draws held to their nominal variance |
+| vn_scatter_pct | rms scatter of vn_white_uv from the fit's standard errors |
+| vn_raw_uv, vn_raw_scatter_pct | sqrt(var(dy - c_path) / (g^2 OSR)) and its scatter 100 / sqrt(2 (N - 2)) |
+| vn_flicker_uv | the static phases' flicker part, the larger of the two paths |
+| vn_inband_uv | sqrt(vn_white_uv^2 + vn_flicker_uv^2), the row's figure |
+| vn_floor_pct | rms residual of the fit against the nominal increment g sqrt(sigma_u^2 + sigma_y^2) |
+| ktc_uv, ktc_expected_uv | sampled noise of C1 on the p side, and sqrt(k T / C1) of the built units at the run's temperature |
+| gain | g |
+| vn_fft_uv, vn_fft_scatter_pct | long record only: Hann-windowed DFT of the increments over the bins from 20 Hz to 156.25 kHz, referred through g, and its scatter |
+
+The bench prints every uV figure as 1000 when the output common mode or the summing nodes lie more than 50 mV off at the end of the warm-up or of the record, when a path's gain is more than 5% off a1, when b_u or b_y is more than 10% off g, when a capacitor's sampled noise is more than 30% off kT/C in power, or when the fixture's output common mode is more than 50 mV off vcm. The extracted array's plate parasitics take about 10% off kT/C, and the high MIM corner another 10%. A failed ngspice run, an ngspice error line, a missing or garbled spectrum or record and a missing plan key make the script exit with 1.
+
+The transient runs with reltol = 1e-3 and a 20 ns step limit. With every trnoise amplitude at zero (`--at noise_scale=0`) the fit's residual on the extracted integrator was 0.31 uV rms at tt and 0.66 uV at ss_3v0, 1.6% and 3.3% of the 19 to 20 uV increment that the noise gives. After about 20 quiet phases the increments repeat within 0.01 uV. What is left is the offsets of the two paths (-35 and -194 uV a phase at tt) still settling over the first 10 quiet phases.
+
+### Results
+
+`signoff sim signoff/integrator.toml noise --schematic` gave, with N = 40 on 2026-12-24:
+
+| corner | vn_inband_uv | vn_white_uv | vn_scatter_pct | vn_flicker_uv | vn_raw_uv | ktc_uv / expected | gain |
+|---|---|---|---|---|---|---|---|
+| tt | 18.25 | 17.72 | 0.21 | 4.40 | 13.95 | 47.17 / 47.17 | 0.19999 |
+| tt_3v0 | 18.27 | 17.73 | 0.21 | 4.42 | 21.69 | 47.17 / 47.17 | 0.19993 |
+| tt_3v6 | 18.25 | 17.71 | 0.18 | 4.38 | 16.68 | 47.17 / 47.17 | 0.19994 |
+| ss_3v0 | 18.71 | 18.11 | 0.47 | 4.73 | 14.51 | 48.32 / 51.53 | 0.19996 |
+| ss_3v6 | 18.70 | 18.11 | 0.34 | 4.65 | 18.03 | 48.32 / 51.53 | 0.20001 |
+| ff_3v0 | 17.10 | 16.59 | 0.13 | 4.12 | 17.23 | 44.51 / 41.57 | 0.19993 |
+| ff_3v6 | 17.13 | 16.63 | 0.21 | 4.09 | 15.67 | 44.51 / 41.57 | 0.19994 |
+
+`signoff sim signoff/integrator.toml noise --corner tt,ss_3v0` gave, on the extracted integrator:
+
+| corner | vn_inband_uv | vn_white_uv | vn_scatter_pct | vn_flicker_uv | vn_raw_uv | ktc_uv / expected | b_u, b_y | gain |
+|---|---|---|---|---|---|---|---|---|
+| tt | 17.03 | 16.44 | 0.70 | 4.42 | 16.68 | 44.83 / 47.17 | 0.1957, 0.1926 | 0.19908 |
+| ss_3v0 | 18.11 | 17.48 | 0.79 | 4.75 | 18.66 | 46.20 / 51.53 | 0.1994, 0.1977 | 0.19912 |
+
+The sizing's white noise at 27 C is 19.62 uV (doc/sizing.md, with gamma_nf = 2.25), and the schematic reads 17.72 uV at tt. The transfer phase adds 30% of kT/C on each side on the schematic, against the 77% that gamma_nf beta Cs / CL_eff predicts.
+
+vn_raw_uv scatters by 11.5% rms with 40 phases, as its own scatter says (13.9 to 21.7 uV over the seven schematic corners), while three schematic runs at tt read vn_white_uv from 17.68 to 17.72 uV. Note that b_u and b_y come out up to 3% under g, mostly because trnoise ramps linearly across a phase and the circuit lags the ramp, so vn_white_uv reads that much low. That bias is not in vn_scatter_pct.
+
+On the extracted integrator a corner took 36 to 90 s for the static deck and 100 to 115 s for the clocked one (2,783 to 2,925 points, 36 to 39 ms a point, 2.2 to 2.5 s a phase), with other work on the machine. Seven corners thus come to about 20 CPU-minutes. The schematic took 28 s a corner.
+
+### Long record
+
+`make noise-long` runs the bench at every corner with N = 9600 quiet phases (`--at noise_phases=9600`), where the script also prints vn_fft_uv. With 150 bins in band its scatter is 5.7% rms. It takes 6 to 7 hours a corner on the extracted integrator, where the paths' offsets (about -115 uV a phase on average at tt) would also walk the output about 1.1 V over the record, so it is meant for the schematic until that offset is understood (`NOISE_FLAGS="--schematic --corner tt"`). `tests/test_noise_bench.py` compares the two methods on a behavioural integrator with ideal switches and 4096 quiet phases (64 bins), where they must agree within three times their combined scatter.
