@@ -511,8 +511,13 @@ def report(static, clocked, record, temperature_c, phases, noise_scale):
         if abs(vocm - vcm) > CM_LIMIT_V:
             failures.append(f"the transfer fixture of path {path} puts the output common mode at {vocm:.4f} V, "
                             f"{abs(vocm - vcm) * 1e3:.1f} mV from vcm")
-    flicker_name, flicker_band = worst({name: flicker_power(flicker[name], band) for name in TRANSFER_PATHS})
+    flicker_powers = {name: flicker_power(flicker[name], band) for name in TRANSFER_PATHS}
+    flicker_name, flicker_band = worst(flicker_powers)
     lines.append(f"noise: flicker in band from the transfer through {flicker_name}")
+    for name, power in flicker_powers.items():
+        if power < 0:
+            failures.append(f"the input-referred noise of the transfer through {name} lies under its value at "
+                            f"{WHITE_FROM_HZ:g} Hz in band, so its flicker part is negative")
     chosen = injection(sampled, white)
     sigma_in, sigma_ref = chosen["sigma_in"] * noise_scale, chosen["sigma_ref"] * noise_scale
     lines.append(f"noise: injected {sigma_in * 1e6:.3f} uV on each input ({chosen['sample_from']}) and "

@@ -207,6 +207,15 @@ def test_worst_flicker_in_both_orders(tmp_path, first, second):
     assert printed(lines)["vn_flicker_uv"] == pytest.approx(math.sqrt(expected) * 1e6, rel=0.01)
 
 
+def test_negative_flicker_fails(tmp_path):
+    frequencies = grid(*bench.TRANSFER_BAND_HZ, bench.SPECTRUM_POINTS["transfer"])
+    rising = [(f, 1e-9 * (1 + f / 1e6) ** 0.5) for f in frequencies]
+    text, (sampled, white, spectra) = flat_static()
+    lines = report(tmp_path, static=(text, (sampled, white, spectra | {"c2": rising})))
+    assert any("flicker part is negative" in line for line in lines)
+    assert printed(lines)["vn_inband_uv"] == bench.FAILED_UV
+
+
 def test_zero_amplitude_reports_the_numerical_floor(tmp_path):
     record = clocked(tmp_path, sigma_in=0.0, sigma_ref=0.0, offsets=(2e-6, -1e-6))
     lines = bench.report(flat_static(), record, RECORD, 27.0, 40, 0.0)

@@ -159,7 +159,7 @@ with n_u and n_y the differential input and reference noise, since the input was
 | gain | g |
 | vn_fft_uv, vn_fft_scatter_pct | long record only: Hann-windowed DFT of the increments over the bins from 20 Hz to 156.25 kHz, referred through g, and its scatter |
 
-The bench prints every uV figure as 1000 when the output common mode or the summing nodes lie more than 50 mV off at the end of the warm-up or of the record, when a path's gain is more than 5% off a1, when b_u or b_y is more than 10% off g, when a capacitor's sampled noise is more than 30% off kT/C in power, or when the fixture's output common mode is more than 50 mV off vcm. The extracted array's plate parasitics take about 10% off kT/C, and the high MIM corner another 10%. A failed ngspice run, an ngspice error line, a missing or garbled spectrum or record and a missing plan key make the script exit with 1.
+The bench prints every uV figure as 1000 when the output common mode or the summing nodes lie more than 50 mV off at the end of the warm-up or of the record, when a path's gain is more than 5% off a1, when b_u or b_y is more than 10% off g, when a capacitor's sampled noise is more than 30% off kT/C in power, when the fixture's output common mode is more than 50 mV off vcm, or when a flicker integral comes out negative. The extracted array's plate parasitics take about 10% off kT/C, and the high MIM corner another 10%. A failed ngspice run, an ngspice error line, a missing or garbled spectrum or record and a missing plan key make the script exit with 1.
 
 The transient runs with reltol = 1e-3 and a 20 ns step limit. With every trnoise amplitude at zero (`--at noise_scale=0`) the fit's residual on the extracted integrator was 0.31 uV rms at tt and 0.66 uV at ss_3v0, 1.6% and 3.3% of the 19 to 20 uV increment that the noise gives. After about 20 quiet phases the increments repeat within 0.01 uV. What is left is the offsets of the two paths (-35 and -194 uV a phase at tt) still settling over the first 10 quiet phases.
 
@@ -186,7 +186,7 @@ The transient runs with reltol = 1e-3 and a 20 ns step limit. With every trnoise
 
 The sizing's white noise at 27 C is 19.62 uV (doc/sizing.md, with gamma_nf = 2.25), and the schematic reads 17.72 uV at tt. The transfer phase adds 30% of kT/C on each side on the schematic, against the 77% that gamma_nf beta Cs / CL_eff predicts.
 
-vn_raw_uv scatters by 11.5% rms with 40 phases, as its own scatter says (13.9 to 21.7 uV over the seven schematic corners), while three schematic runs at tt read vn_white_uv from 17.68 to 17.72 uV. Note that b_u and b_y come out up to 3% under g, mostly because trnoise ramps linearly across a phase and the circuit lags the ramp, so vn_white_uv reads that much low. That bias is not in vn_scatter_pct.
+vn_raw_uv scatters by 11.5% rms with 40 phases, as its own scatter says (13.9 to 21.7 uV over the seven schematic corners), while three schematic runs at tt read vn_white_uv from 17.68 to 17.72 uV and two extracted ones 16.44 and 16.58 uV, within their printed scatter. Note that b_u and b_y come out up to 3% under g, mostly because trnoise ramps linearly across a phase and the circuit lags the ramp, so vn_white_uv reads that much low. That bias is not in vn_scatter_pct.
 
 On the extracted integrator a corner took 36 to 90 s for the static deck and 100 to 115 s for the clocked one (2,783 to 2,925 points, 36 to 39 ms a point, 2.2 to 2.5 s a phase), with other work on the machine. Seven corners thus come to about 20 CPU-minutes. The schematic took 28 s a corner.
 
