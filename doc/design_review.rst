@@ -40,8 +40,8 @@ The plan was reviewed once before any design work, from the requirements and the
    * - 6
      - Removing one C1 unit breaks the equal row and column counts of the array, so the build crashes instead of failing a row.
      - major
-     - The fault turns the unit into an in-place dummy that keeps its place, which gives delta = -4.3%.
-     - Built: any unit can be marked in place in the spec (``capacitors.in_place_dummies``). ``tests/test_caparray.py`` holds that it lowers the active count in GDS and netlist by one and moves no unit. The fault itself waits for the delta bench (polnyq:fault:c1_unit_removed).
+     - The fault turns the unit into an in-place dummy that keeps its place. By the unit counts of both sides that gives delta = -1/39 = -2.6% with one unit of C1p (the plan's -1/(2 n_C1 - 1) holds when each side loses a unit).
+     - Any unit can be marked in place in the spec (``capacitors.in_place_dummies``), and ``tests/test_caparray.py`` holds that it lowers the active count in GDS and netlist by one and moves no unit. ``tests/test_delta_bench.py`` runs the delta bench on the schematic with one unit of C1p (-2.59% against -2.56%) and one of each side (against -1/19), each within 10%. ``tests/faults/c1_unit_removed.patch`` marks one unit of C1p and its ``[[fault]]`` entry is caught by spec:delta on the extracted block (-2.61% to -2.64% over the 40 samples, signoff run of 2026-12-24 on branch issue12).
    * - 7
      - With the clocks stopped the summing nodes and the CMFB control node see only capacitors, so the operating point is arbitrary, and a single-ended probe reads mostly the common-mode loop.
      - major
@@ -86,7 +86,7 @@ The plan was reviewed once before any design work, from the requirements and the
      - The summing nodes and the CMFB's node have no DC path, and each dump removes only about 15% of a summing-node common-mode error, so three master periods leave 37% of a 0.38 V start error against the 50 mV operating-point check. The capacitors' 0.01% sigma is 20 uV on a 0.2 V increment, under what a reltol of 1e-3 resolves.
      - major
      - Every clocked run starts from .ic at the charge-balance point that the sizing gives, counts a short warm-up in its time and uses tight tolerances, which a matched-capacitor run of the delta bench proves by reading abs(delta) under 0.005%.
-     - In part. ``benches/settling.sp`` starts from .ic with the summing nodes at vcmx + CM(ref) - CM(in) and cmc near its balance point, runs three phases of warm-up in its 700 ns, checks the operating point at their end (50 mV) at every corner, and runs with reltol 1e-5. ``tests/test_settling_bench.py`` runs it on the schematic without the .ic line and sees the check fail (output common mode 3.2 V). The delta bench and its matched-capacitor case are not built yet (polnyq:bench:delta).
+     - ``benches/settling.sp`` starts from .ic with the summing nodes at vcmx + CM(ref) - CM(in) and cmc near its balance point, runs three phases of warm-up, checks the operating point at their end (50 mV) at every corner, and runs with reltol 1e-5. ``tests/test_settling_bench.py`` runs it on the schematic without the .ic line and sees the check fail (output common mode 3.2 V). ``benches/delta.sp`` starts 10 ns before a sampling phase ends, so one phase of warm-up suffices, checks the operating point at the end of each measured phase and runs with reltol 1e-4, abstol 1e-14 and vntol 1e-8. ``tests/test_delta_bench.py`` holds the matched schematic at tt under 5e-5 (it reads -0.9e-5, and -2.9e-4 at the default reltol). On the extracted block reltol 1e-4 and 1e-5 agree within 2e-6 (doc/integrator.md).
    * - 15
      - An FFT noise record with 5% rms scatter needs about 150 in-band bins, about 1 ms of clocked transient a run, which seven corners and a noise fault cannot fit in a 60-minute CI.
      - blocker
