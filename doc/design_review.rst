@@ -26,12 +26,12 @@ The plan was reviewed once before any design work, from the requirements and the
      - .noise through a fully-on 3.3 V switch reads kT/C 23 to 32% low in power, so transient noise sized from it would pass a design that fails.
      - major
      - The injected noise is sized from .noise with each on-switch replaced by its on-resistance.
-     - ``tests/test_sizing.py``: an RC sampler reads kT/C within 2%, the transmission gate with each switch replaced by its on-resistance within 5%, and the raw gate is recorded 23% low in power (``polnyq size specs/integrator.toml --noise``).
+     - ``tests/test_sizing.py``: an RC sampler reads kT/C within 2%, the transmission gate with each switch replaced by its on-resistance within 5%, and the raw gate is recorded 23% low in power (``polnyq size specs/integrator.toml --noise``). ``benches/noise_static.sp`` has no transistor switch left: every closed switch is the sizing's worst on-resistance of its cell. ``tests/test_noise_bench.py`` holds the sampled kT/C of C1 on the schematic at tt within 5% of kT/C of the built capacitor, and the bench itself fails a run whose sampled noise is more than 30% off kT/C.
    * - 4
      - The transient noise figure scatters by about 8% rms from run to run, so a design near the row fails some CI runs.
      - major
-     - The record is long enough for 5% rms scatter or less, the scatter is printed with the figure, and the white part is sized for 17 uV.
-     - Not built yet (polnyq:bench:noise).
+     - The scatter is printed with the figure. We take the white part from the variance of the output increments with this run's draws held to their nominal variance (control variates), whose scatter is under 1%, and print the bare variance and its scatter beside it.
+     - ``benches/noise.py`` prints vn_scatter_pct (0.2 to 0.8% with 24 quiet phases) and vn_raw_uv with vn_raw_scatter_pct (15%). Three runs of the schematic at tt read vn_white_uv from 17.68 to 17.72 uV. ``tests/test_noise_bench.py`` holds the fit to made-up records and its limits.
    * - 5
      - Halving the input pair's W at fixed current moves gm by only 8 to 19%, so an honestly sized design fails neither settling nor noise under that fault.
      - major
@@ -90,8 +90,8 @@ The plan was reviewed once before any design work, from the requirements and the
    * - 15
      - An FFT noise record with 5% rms scatter needs about 150 in-band bins, about 1 ms of clocked transient a run, which seven corners and a noise fault cannot fit in a 60-minute CI.
      - blocker
-     - CI runs the short form (white part from the variance of phase-to-phase output increments, flicker from .noise, the scatter printed and covered by margin), and the long FFT record runs outside CI at every corner, with one corner comparing the two.
-     - Not built yet (polnyq:bench:noise). doc/ci_budget.md sets the record lengths from the measured cost of a timepoint.
+     - CI runs the short form (white part from the phase-to-phase output increments, flicker from .noise, the scatter printed and covered by margin), and the long FFT record runs outside CI at every corner, with one case comparing the two.
+     - The noise row runs the short form at all seven corners in CI (doc/integrator.md, section "Noise bench"). ``make noise-long`` runs 9600 quiet phases with the FFT at every corner; it takes 6 to 7 hours a corner on the extracted block and has not been run there. ``tests/test_noise_bench.py`` compares the two methods on a behavioural integrator with ideal switches and 4096 quiet phases (64 bins in band), within three times their combined scatter.
    * - 16
      - At a 1.7 V summing node and 3.0 V the pfet pair leaves its tail 0.09 V at the slow-cold crossing, which the seven sign-off tables do not show.
      - major
