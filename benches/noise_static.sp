@@ -90,6 +90,12 @@ lservon xn servon 1e9
 set wr_singlescale
 set wr_vecnames
 
+* The sampling network meets the OTA's fixture only at ideal sources, so the OTA is switched off for
+* its sweeps, whose operating points then need no gmin stepping (45 s against 70 s at tt). reset
+* restores it for the transfers.
+alter vdd dc = 0
+alter ibias dc = 0
+
 * sampling: the noise across each capacitor, far past the RC corner on both sides
 noise v(s1pt, s1pb) vin dec 10 1e3 1e13
 print noise2.onoise_total
@@ -104,6 +110,7 @@ noise v(s2nt, s2nb) vin dec 10 1e3 1e13
 print noise8.onoise_total
 wrdata sample_c2n.data noise7.onoise_spectrum
 
+reset
 * transfer through C2, then through C1; f_low lies far above the servo's L-C resonance
 op
 let vocm_2 = (v(outp) + v(outn))/2

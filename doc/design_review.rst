@@ -21,7 +21,7 @@ The plan was reviewed once before any design work, from the requirements and the
      - Flicker of the 3.3 V input devices is large: a 57/0.5 um nfet at 65 uA alone gives about 19 uV in band, so the pair breaks the 25 uV row.
      - blocker
      - The noise budget carries a flicker term from 20 Hz. Device type and gate area come from .noise tables with flicker held to 20% of the noise power. The OTA is chopped if beta falls under 0.7.
-     - In part. ``polnyq flicker`` sizes the pair from the device tables and picks the pfet (156 um2 and 319 fF a device against 259 um2 and 666 fF for the nfet), and ``tests/test_flicker.py`` holds a table figure to ngspice .noise within 10%. ``polnyq size`` counts the flicker of the pair, the folding sinks and the top sources (5.28 uV at most). The noise bench is not built yet (polnyq:bench:noise).
+     - ``polnyq flicker`` sizes the pair from the device tables and picks the pfet (156 um2 and 319 fF a device against 259 um2 and 666 fF for the nfet), and ``tests/test_flicker.py`` holds a table figure to ngspice .noise within 10%. ``polnyq size`` counts the flicker of the pair, the folding sinks and the top sources (5.28 uV at most). The noise bench takes the flicker part from .noise of the extracted OTA in the transfer phase, 4.4 to 4.8 uV over the corners, and adds it to the white part for the row (doc/integrator.md).
    * - 3
      - .noise through a fully-on 3.3 V switch reads kT/C 23 to 32% low in power, so transient noise sized from it would pass a design that fails.
      - major
@@ -36,7 +36,7 @@ The plan was reviewed once before any design work, from the requirements and the
      - Halving the input pair's W at fixed current moves gm by only 8 to 19%, so an honestly sized design fails neither settling nor noise under that fault.
      - major
      - No margin cap. The sizing tool predicts both rows under the fault, and an entry that neither row catches stays listed as a miss.
-     - In part. ``polnyq size`` prints both rows with the pair's W halved at the slowest corner: 34.1 against 31.9 ns for the 1.7 V step and 23.0 against 22.1 uV in band, so neither row is predicted to fail. ``tests/faults/input_w_halved.patch`` leaves each pair device 24 of its 50 fingers and is aimed at settling_full. Under it the extracted bench read 39.5 ns at ss_3v0, so the row still holds, the fault is not caught and its entry runs only with ``--release``, where it fails the release (polnyq:fault:input_w_halved). The noise half waits for the noise bench.
+     - ``polnyq size`` prints both rows with the pair's W halved at the slowest corner: 34.1 against 31.9 ns for the 1.7 V step and 23.0 against 22.1 uV in band, so neither row is predicted to fail. ``tests/faults/input_w_halved.patch`` leaves each pair device 24 of its 50 fingers and is aimed at settling_full. Under it the extracted bench read 39.5 ns at ss_3v0, so the row still holds, the fault is not caught and its entry runs only with ``--release``, where it fails the release (polnyq:fault:input_w_halved). The noise row gets no entry, as the prediction holds it. One run of the noise bench on the fault's extracted block read 18.84 against 17.87 uV at ss_3v0 (doc/sizing.md).
    * - 6
      - Removing one C1 unit breaks the equal row and column counts of the array, so the build crashes instead of failing a row.
      - major

@@ -32,7 +32,22 @@ Most of the first layout's resistors came from its tap rings. Magic merges a gro
 
 Under signoff's HSPICE mode some of these netlists left the first transient step after the operating point without a solution ("timestep too small" at 1e-14 s), and so did the present layout's signoff deck once. A 1 Tohm shunt from every node (`rshunt=1e12` in `[spice] options`) removed it in every case tried, and it moved the dc_gain figures by at most 0.0001 dB at every corner (the swing bench changed in the same step, so its figure was not compared). Strip contacts and riser vias hardly changed the resistor count that signoff's extraction writes, so they keep their full arrays.
 
-What is left is not in the resistors. A straight line through the first layout and the present one gives about 0.8 us a point for each resistor and still about 9 ms a point with none, so the rest lies in the extracted devices' own terminal nodes and the coupling capacitors, which the layout style cannot remove. Before it was laid out we estimated the whole integrator at 1.5 times the OTA's cost, about 20 ms a point, and it measured 33 to 37 ms (below).
+On the whole integrator the resistors are most of the cost. ngspice's `rusage` on the settling deck at tt (300 ns, reltol 1e-5) gave 3.1 Newton iterations a point and, for each iteration, 6.1 ms of matrix load, 3.9 ms of factoring and 0.4 ms of solving on the extracted netlist, against 1.4, 0.2 and 0.1 ms on the schematic with the same devices. As a study (not a sign-off netlist), the extracted netlist with every wiring resistor shorted and its capacitors kept took 10.8 ms a point on a quiet clocked deck where the real one took 40 ms. Of the 14,733 resistors, 8,465 are 100 ohm or more, many of them megohms. They are the meshes that Magic's resistance extraction leaves on the gate and tap nets of the finger arrays (vss, vdd and the cascode gates vcn and vcp hold 4,700 between them), so a cheaper point needs fewer gate fingers and contacts, which is a new OTA layout. Before the integrator was laid out we estimated it at 1.5 times the OTA's cost, about 20 ms a point, and it measured 33 to 48 ms (below). The 1 Tohm shunt costs nothing measurable (26.0 s against 24.7 s for the same run without it).
+
+## Tolerances and record lengths
+
+Every clocked bench's points sit mostly at the clock edges, six breakpoints a phase, so the step limit matters less than reltol. Each change below was run on signoff's own deck of the extracted block and kept only where the figures stayed put:
+
+| bench | change | points | effect on the figures | kept |
+|---|---|---|---|---|
+| settling, ss_3v0 | step limit 1 ns to 10 ns | 2,172 to 1,703 | 0.05 ns | yes |
+| settling, ss_3v0 | reltol 1e-5 to 3e-5 | 1,239 | -0.8 ns | no |
+| settling, ss_3v0 | trtol 7 to 20 | 1,253 | -0.7 ns | no |
+| delta, tt | reltol 1e-5 to 1e-4 | 1,718 to 916 | 1.6e-6 on delta | yes |
+| delta, schematic | step limit 10 ns to 30 ns | 731 to 700 | delta -0.9e-5 to -5.2e-5 | no |
+| noise, tt | 40 to 24 quiet phases, .noise at 10 points a decade | 2,783 to 1,914 | 17.03 to 17.25 uV | yes |
+
+The delta bench keeps its warm-up phase: without it the first transfer after the operating point is 25 to 40 uV off the later ones and the matched schematic reads -3.4e-5 instead of -0.9e-5. The settling bench keeps its three phases of warm-up, because after one phase the output common mode is still up to 42 mV off vcm in the delta bench's samples, against the 50 mV check.
 
 ## Benches that exist, one corner
 

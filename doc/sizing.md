@@ -81,7 +81,7 @@ The planted fault of a later issue halves the pair's W at fixed current. At the 
 | nominal | 2.269 | 27.8 | 31.9 | 2.240 | 21.42 | 5.28 | 22.06 |
 | W/2 | 1.996 | 30.2 | 34.1 | 2.540 | 22.00 | 6.70 | 23.00 |
 
-gm1 falls by 12% because the pair is in moderate inversion, and neither the 40 ns settling rows nor the 25 uV noise row is predicted to fail. No margin is taken from the design for it. The planted fault (tests/faults/input_w_halved.patch, 24 of 50 fingers a device) read 35.4 and 39.5 ns on the extracted block at ss_3v0, 4 to 5 ns over the model as the nominal design is, so it is not caught (doc/integrator.md).
+gm1 falls by 12% because the pair is in moderate inversion, and neither the 40 ns settling rows nor the 25 uV noise row is predicted to fail. No margin is taken from the design for it. The planted fault (tests/faults/input_w_halved.patch, 24 of 50 fingers a device) read 35.4 and 39.5 ns on the extracted block at ss_3v0, 4 to 5 ns over the model as the nominal design is, so it is not caught (doc/integrator.md). For noise the sizing predicts 23.0 uV in band against 25 uV, so the fault has no entry for the noise row. One run of the noise bench on the fault's extracted block at ss_3v0 (`signoff sim signoff/integrator.toml noise --corner ss_3v0` in a patched copy, 2026-12-24) read 18.84 uV against 17.87 uV without the fault, with the flicker part up from 4.76 to 6.26 uV (predicted 5.28 to 6.70 uV), so the noise row does not catch it either.
 
 ## Predictions against ngspice
 
