@@ -192,4 +192,13 @@ On the extracted integrator a corner took 36 to 90 s for the static deck and 100
 
 ### Long record
 
-`make noise-long` runs the bench at every corner with N = 9600 quiet phases (`--at noise_phases=9600`), where the script also prints vn_fft_uv. With 150 bins in band its scatter is 5.7% rms. It takes 6 to 7 hours a corner on the extracted integrator, where the paths' offsets (about -115 uV a phase on average at tt) would also walk the output about 1.1 V over the record, so it is meant for the schematic until that offset is understood (`NOISE_FLAGS="--schematic --corner tt"`). `tests/test_noise_bench.py` compares the two methods on a behavioural integrator with ideal switches and 4096 quiet phases (64 bins), where they must agree within three times their combined scatter.
+`make noise-long` runs the bench at every corner with N = 9600 quiet phases (`--at noise_phases=9600`), where the script also prints vn_fft_uv. With 150 bins in band its scatter is 5.7% rms. It takes 6 to 7 hours a corner on the extracted integrator, where the paths' offsets (about -115 uV a phase on average at tt) would also walk the output about 1.1 V over the record, so it is meant for the schematic until that offset is understood (`NOISE_FLAGS="--schematic --corner tt"`). On the schematic at tt it took 71 minutes (500,037 points, 8.5 ms a point) and gave:
+
+| figure | N = 9600 | N = 40 |
+|---|---|---|
+| vn_fft_uv | 18.10 (5.7% scatter) | |
+| vn_raw_uv | 17.64 (0.72% scatter) | 13.95 (11.5% scatter) |
+| vn_white_uv | 17.70 (0.012% scatter) | 17.72 (0.21% scatter) |
+| vn_inband_uv | 18.24 | 18.25 |
+
+The FFT reads 2.6% over the variance of the same increments, within its own scatter. `tests/test_noise_bench.py` compares the two methods on a behavioural integrator with ideal switches and 4096 quiet phases (64 bins), where they must agree within three times their combined scatter.
