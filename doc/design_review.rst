@@ -16,7 +16,7 @@ The plan was reviewed once before any design work, from the requirements and the
      - The folded cascode slews each side with at most half the tail current, and with folding sources under the whole tail the branch that takes it cuts off. CFB kicks the output the wrong way at the charge dump, the switches and the high-cap corner slow it further. The first budget missed the 40 ns row by up to 2.6 times at ss.
      - blocker
      - Settling is predicted by a large-signal half-circuit step model (slew, kick, switch resistance up to 300 ohm, second pole) with gm/Id from the ss, 85 C tables, and I_fold >= 1.2 I_tail. Supply current is 2 I_fold plus bias.
-     - ``benches/settling.sp`` on the extracted integrator at all seven corners through signoff: 20.3 to 31.9 ns for the 1 V step and 24.2 to 36.2 ns for the 1.7 V step (ss_3v0 the longest), 0.884 to 0.895 mA. ``polnyq predictions``, which ``.ci/run`` runs after signoff, holds the step model within 30% of the bench at ss_3v0 for both steps (27.8 and 31.9 ns against 31.9 and 36.2 ns) and the predicted supply within 10% (0.893 against 0.891 mA). ``tests/test_ota_predictions.py`` holds the model within 30% of the schematic OTA in the integration-phase network as well.
+     - ``benches/settling.sp`` on the extracted integrator at all seven corners through signoff: 20.1 to 31.4 ns for the 1 V step and 24.0 to 36.2 ns for the 1.7 V step (ss_3v0 the longest), 0.884 to 0.895 mA (CI run of commit 37946f5). ``polnyq predictions``, which ``.ci/run`` runs after signoff, holds the step model within 30% of the bench at ss_3v0 for both steps (27.8 and 31.9 ns against 31.4 and 36.2 ns) and the predicted supply within 10% (0.893 against 0.891 mA). ``tests/test_ota_predictions.py`` holds the model within 30% of the schematic OTA in the integration-phase network as well.
    * - 2
      - Flicker of the 3.3 V input devices is large: a 57/0.5 um nfet at 65 uA alone gives about 19 uV in band, so the pair breaks the 25 uV row.
      - blocker
@@ -61,7 +61,7 @@ The plan was reviewed once before any design work, from the requirements and the
      - Faults and benches were estimated to take about 62 minutes on two cores against the 60-minute CI budget.
      - major
      - Every bench and fault is timed on the first extracted integrator and record lengths are set from that figure with 20% slack.
-     - In part. doc/ci_budget.md times every bench that exists on two cores and sums the planned ones from the measured cost of a timepoint. doc/ci_budget.md gives the two-core time of every bench of the whole integrator and of the CI run with it (33.4 minutes). The C1 fault is not built yet (polnyq:fault:c1_unit_removed), and the W-halved fault runs only at a release.
+     - In part. doc/ci_budget.md times every bench and fault of the sign-off in a clean-clone CI run on two cores (commit 37946f5): 81.7 minutes in all, over the 48 minutes that the slack allows and the requirement's 60. Every record is at the least length that keeps its figures, and the delta row and the C1 fault alone take 80 runs of about 45 s.
    * - 11
      - The array count was written as 72 where the capacitors make 168 units after state scaling.
      - minor
@@ -71,7 +71,7 @@ The plan was reviewed once before any design work, from the requirements and the
      - Each capacitor samples the input against vcm and dumps against the reference, so charge balance puts the summing nodes at vcm + CM(ref) - CM(in). Nothing fixed the input and reference common modes, and 0.5 V apart they push the summing node far enough to cut off the input pair.
      - major
      - The spec states that inputs and references are both centred on vcm within 100 mV (``operating.cm_tolerance``). The settling bench must also run with the two common modes 100 mV off vcm in opposite directions, both ways round.
-     - Held in a short simulation with ideal switches and OTA (``studies/summing_cm``): the summing nodes settle at 0.5 V for the case above, and at 1.3 V and 1.7 V with the two common modes 100 mV off vcm in opposite directions. The rule is in the spec. The rows ``settling_cm`` and ``settling_full_cm`` of signoff/integrator.toml run the settling bench with cm_shift = -0.1 and +0.1 V (summing nodes at 0.9 and 0.5 V with vcmx = 0.7 V) at all seven corners on the extracted integrator, 36.7 ns at worst (ss_3v0, 1.7 V, summing nodes at 0.9 V). The pair's input range is held by the OTA sizing (finding 16 below).
+     - Held in a short simulation with ideal switches and OTA (``studies/summing_cm``): the summing nodes settle at 0.5 V for the case above, and at 1.3 V and 1.7 V with the two common modes 100 mV off vcm in opposite directions. The rule is in the spec. The rows ``settling_cm`` and ``settling_full_cm`` of signoff/integrator.toml run the settling bench with cm_shift = -0.1 and +0.1 V (summing nodes at 0.9 and 0.5 V with vcmx = 0.7 V) at all seven corners on the extracted integrator, 36.6 ns at worst (ss_3v0, 1.7 V, summing nodes at 0.9 V). The pair's input range is held by the OTA sizing (finding 16 below).
    * - 12
      - The tables give the nfet folding sinks a gamma near 1.37, so gamma n_f comes to about 2.8 and kT/C asks for 22, 22 and 110 units, which 1.2 mA cannot settle. The dump-path switches take half the 40 ns and the CMFB's capacitors are in no budget.
      - major
@@ -101,7 +101,7 @@ The plan was reviewed once before any design work, from the requirements and the
      - At the 33 ms a timepoint of the first extracted OTA, 200 noise increments a corner and the 40-sample delta run alone take about 110 minutes on two cores.
      - blocker
      - One ngspice thread a run, and a layout whose supply and tap nets extract to a small network, aiming at about 10 ms a point on the whole integrator. Failing that, 100 noise increments with the white-noise target lowered to cover the larger scatter, and the W-halved fault aimed at the settling row.
-     - In part. ``tests/test_ngspice.py`` holds polnyq's runner to one thread and signoff/integrator.toml sets it for signoff's runs. Tap rings with two rows of licons took the extracted ``ota`` from 33,561 to 7,794 resistors and a point of the loop-gain fixture's transient from 35.4 to 13.5 ms on two cores, still 4.5 times the schematic's 3.0 ms (doc/ci_budget.md). The budget's sums do not close for the noise record of 200 increments, and the benches that need it are not built (polnyq:bench:noise, polnyq:bench:delta).
+     - In part. ``tests/test_ngspice.py`` holds polnyq's runner to one thread and signoff/integrator.toml sets it for signoff's runs. Tap rings with two rows of licons took the extracted ``ota`` from 33,561 to 7,794 resistors. The whole integrator still costs 33 to 48 ms a point, three quarters of it in the resistor meshes of the finger arrays' gate and tap nets (doc/ci_budget.md). The noise row needs no long record, because the white part is taken with control variates (finding 4), 24 quiet phases a corner. The W-halved fault is aimed at the settling row and runs at a release. The delta row and the C1 fault are 80 runs of 900 points, and the two-core CI still takes 81.7 minutes.
    * - 18
      - The PLL's sign-off run was in no budget, and a lock record cut below the 20 us row plus 20 cycles would read a loop that never locks as meeting the row.
      - major

@@ -17,6 +17,14 @@ On a fresh machine with the tools below, from the repository's root:
 
 `make signoff` runs the sign-off. `.ci/run` does all three as CI does. `make noise-long` runs the noise bench's long record with its FFT at every corner, which takes hours and stays outside CI. `make mc-draw SEED=N` runs the delta bench's 40 samples with another draw of the kit's mismatch and prints how many fall outside the delta row, a score that CI never runs. `make pictures` renders the GDS of the array, the OTA, the CMFB and the whole integrator into doc/ (`caparray.png`, `ota.png`, `cmfb.png`, `integrator.png`).
 
+## CI
+
+CI runs `bash .ci/run` on a fresh clone. It installs what it needs, builds every cell, then runs `make test` and `signoff run signoff/integrator.toml` side by side, prints signoff's figures and `polnyq predictions`, and lists signoff/pending. A clean clone of commit 37946f5 took 4,904 s (81.7 minutes) on two cores with
+
+    env -i PATH="$PATH" PDK_ROOT="$PDK_ROOT" PDK="$PDK" HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run
+
+which is over the 48 minutes that our CI budget allows and the 60 minutes of the requirement (doc/ci_budget.md).
+
 ## Tools
 
 The project needs `signoff`, ngspice, Magic, netgen and KLayout on PATH and the SKY130 kit under `$PDK_ROOT`. `signoff run signoff/integrator.toml` judges what `make` has built: DRC with KLayout's deck and Magic's full rules, LVS, extraction, benches over the corners of `signoff/integrator.limits.toml` and the planted faults. Only a last line of SIGNOFF PASS is signed off. The delta bench's post script imports polnyq's loop model, so signoff must find the venv's python3 first on PATH, as `make signoff` and `.ci/run` arrange. SIGNOFF OPEN means that everything that failed is still listed in `signoff/pending`, which CI prints.

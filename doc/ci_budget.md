@@ -49,51 +49,39 @@ Every clocked bench's points sit mostly at the clock edges, six breakpoints a ph
 
 The delta bench keeps its warm-up phase: without it the first transfer after the operating point is 25 to 40 uV off the later ones and the matched schematic reads -3.4e-5 instead of -0.9e-5. The settling bench keeps its three phases of warm-up, because after one phase the output common mode is still up to 42 mV off vcm in the delta bench's samples, against the 50 mV check.
 
-## Benches that exist, one corner
+## The benches in CI
 
-Each bench's own deck of signoff's run of 2026-12-24 on eight cores (build/signoff/integrator/spec/BENCH/CORNER), rerun with signoff's .spiceinit under `taskset`, two runs at a time on two cores:
+`signoff run signoff/integrator.toml` runs these on the extracted integrator. The times are one run's wall time in the clean-clone CI run on two cores described below, where the tests shared the cores for the first 23 minutes, so most runs had two thirds of a core.
 
-| run | points | wall (s) | gmin-stepping notices |
-|---|---|---|---|
-| settling, tt | 2,191 | 72.6 | 0 |
-| settling, ss_3v0 | 2,170 | 79.8 | 0 |
-| loopgain, tt | 323 | 9.7 | 4 |
-| swing, tt | 494 | 7.2 | 1 |
+| bench | runs | points a run | wall a run (s) | wall of all runs (s) |
+|---|---|---|---|---|
+| loopgain | 7 | AC | 8 to 47 | 172 |
+| swing | 7 | 494 | 7 to 10 | 59 |
+| settling (700 ns, 7 corners and 14 runs of the cm_shift rows) | 21 | 1,679 to 1,807 | 66 to 147 | 2,022 |
+| noise, static deck (.noise) | 7 | | 25 to 205 | 773 |
+| noise, clocked deck (30 phases) | 7 | 1,810 to 1,943 | 80 to 186 | 811 |
+| delta (710 ns, 40 samples at tt) | 40 | 893 to 933 | 40 to 50 | 1,741 |
+| C1 fault: rebuild, extraction and the delta row's 40 samples again | 40 | about 910 | 31 to 96 | 2,016, after 135 s of rebuild and extraction |
 
-The settling bench is 700 ns of clocked transient, three phases of warm-up and four measured phases, about 3.1 points a nanosecond, and signoff runs it 21 times: at seven corners and again at each for cm_shift = -0.1 and +0.1 V.
+The delta row and its fault are 40 samples each by the locked row, at about 45 s a sample on two cores, so together they take about two fifths of the run's core-time. signoff ran the fault's samples 1.2 at a time on average on two cores and two at a time on eight, so the fault alone took 30 minutes on two cores and 18 on eight.
 
-## The whole CI today
+## The whole CI
 
-A clean clone of commit db65776 ran `bash .ci/run` with CI=true and an empty HOME under `taskset -c 0,1` on 2026-12-24:
+`.ci/run` builds every cell, then runs README's test command and the whole sign-off side by side, because the tests keep one core busy and signoff can use every core. A clean clone of commit 37946f5 ran with an empty HOME and CI=true under `taskset -c 0,1` on 2026-12-24:
+
+    env -i PATH="$PATH" PDK_ROOT="$PDK_ROOT" PDK="$PDK" HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run
 
 | step | wall (s) |
 |---|---|
-| venv and packages | about 70 |
-| `make test` (build, then 1,107 tests and 7 listed misses) | 720 |
-| `signoff run signoff/integrator.toml` | 1,217 |
-| of that, the spec group (loopgain, swing and 21 settling runs) | 1,158 |
-| of that, drc, lvs and pex of seven cells | 164 |
-| whole run | 2,006 (33.4 minutes) |
+| venv, packages and `make all` | 131 |
+| `make test` (1,238 tests and 7 listed misses), beside signoff | 1,366 |
+| signoff: drc, lvs and pex of seven cells | 219 |
+| signoff: spec (loopgain, swing, 21 settling, 7 noise and 40 delta runs) | 2,929 |
+| signoff: faults (C1 with 40 delta samples, two ring faults) | 1,843 |
+| whole run | 4,904 (81.7 minutes) |
 
-The W-halved fault runs only with `--release` (doc/integrator.md), so this run did not repeat the settling row for it. At 36.8 ms a point it would add 7 runs of about 80 s, about 5 minutes on two cores, plus a rebuild and extraction of the block. The previous CI (commit 95dba4b, before the integrator) took 670 s.
-
-## The planned benches
-
-At 3.1 points a nanosecond and 35 ms a point on the extracted integrator:
-
-| run | runs | points a run | points | CPU-min |
-|---|---|---|---|---|
-| noise, short form, 100 increments (50 periods) | 7 | 31,000 | 217,000 | 127 |
-| delta, 3 periods from the charge-balance point | 40 | 1,900 | 76,000 | 44 |
-| fault c1_unit_removed, the delta row again | 40 | 1,900 | 76,000 | 44 |
-| sum | | | 369,000 | 215 |
+The CI that landed the previous issue passed in 974 s, where a two-core clean clone of nearly the same commit took 2,006 s here, so it has more than two cores. An earlier eight-core sign-off run on branch issue12, before the noise bench, took 635 s for the spec group and 1,089 s for the faults.
 
 ## Verdict
 
-Today's run takes 33.4 of the 48 minutes, which leaves 14.6 minutes, about 29 core-minutes, for noise, delta, the C1 fault and the PLL. The planned benches need about 215 core-minutes at the measured cost a point, seven times what is left, so the budget does not close. Neither cutting the noise record to 100 increments nor aiming the W-halved fault at the settling row closes it, since both are already counted. What is left to try, in the order we would take it:
-
-1. Lower the cost a point of the extracted integrator. The OTA holds 7,783 of its 14,733 resistors, and the switch cells and the CMFB another 1,700 between them; the rest is the top cell's wiring and the array's plates.
-2. Run the tests on both cores. They take 720 s on one core.
-3. Shorten the settling bench, whose 21 runs take about 1,000 s of the spec group on two cores, for example by measuring both step sizes in fewer phases or by giving its warm-up one phase less.
-
-The noise and delta benches take their records from this file when they are built, and the issue that builds them says by how much the sums stay open.
+The two-core run takes 81.7 minutes against the 48 minutes that the budget allows and the 60 minutes of the requirement, so the budget does not close on two cores. Every record is at the least length its own figure allows: the settling bench's step limit went from 1 to 10 ns, the noise record holds 24 quiet phases with .noise at 10 points a decade, and the delta bench keeps one phase of warm-up and its reltol of 1e-4, because each further cut moved a figure (above). The rows set the rest: 40 delta samples and 40 again for the C1 fault, seven corners of settling, noise and their cm_shift cases. What is left to cut is the cost of a point, which is three quarters resistors. The extracted OTA's gate and tap meshes would need fewer fingers and contacts, which is a new OTA layout.

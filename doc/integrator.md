@@ -63,44 +63,44 @@ The rows `settling_cm` and `settling_full_cm` of signoff/integrator.toml hold th
 | ff_3v0 | 15.6 | 19.3 | 3.6 | 0.888 | 15.9 / 15.4 | 19.6 / 19.1 |
 | ff_3v6 | 14.5 | 18.0 | 5.2 | 0.890 | 14.7 / 14.1 | 18.3 / 17.8 |
 
-`signoff run signoff/integrator.toml` gave, on the extracted integrator (1,217 devices, 14,733 wiring resistors) on 2026-12-24:
+The clean-clone CI run of commit 37946f5 (2026-12-24) gave, on the extracted integrator (1,217 devices, 14,733 wiring resistors) with the 10 ns step limit:
 
 | corner | t_settle_ns | t_settle_full_ns | vocm_err_mv | idd_ma | t_settle_ns at cm_shift -0.1 / +0.1 | t_settle_full_ns at cm_shift -0.1 / +0.1 |
 |---|---|---|---|---|---|---|
-| tt | 25.8 | 29.9 | 20.2 | 0.889 | 26.0 / 25.5 | 30.1 / 29.6 |
-| tt_3v0 | 26.5 | 30.6 | 22.3 | 0.888 | 26.7 / 26.4 | 30.9 / 30.5 |
-| tt_3v6 | 25.0 | 29.1 | 18.4 | 0.890 | 25.2 / 24.9 | 29.3 / 28.9 |
-| ss_3v0 | 31.9 | 36.2 | 20.0 | 0.891 | 32.3 / 31.6 | 36.7 / 35.8 |
-| ss_3v6 | 29.3 | 33.5 | 16.6 | 0.895 | 29.9 / 28.8 | 34.1 / 32.9 |
-| ff_3v0 | 21.6 | 25.5 | 27.1 | 0.884 | 21.7 / 21.4 | 25.7 / 25.4 |
-| ff_3v6 | 20.3 | 24.2 | 22.7 | 0.886 | 20.5 / 20.1 | 24.3 / 24.0 |
+| tt | 25.2 | 29.6 | 20.0 | 0.889 | 25.5 / 25.3 | 29.9 / 29.5 |
+| tt_3v0 | 26.4 | 30.7 | 22.1 | 0.888 | 26.6 / 26.0 | 30.9 / 30.3 |
+| tt_3v6 | 24.6 | 28.9 | 18.2 | 0.890 | 25.1 / 24.2 | 28.9 / 28.7 |
+| ss_3v0 | 31.4 | 36.2 | 19.9 | 0.891 | 32.2 / 31.5 | 36.6 / 35.8 |
+| ss_3v6 | 28.7 | 33.3 | 16.7 | 0.895 | 28.9 / 28.2 | 33.4 / 32.5 |
+| ff_3v0 | 21.5 | 25.5 | 26.9 | 0.884 | 21.7 / 21.3 | 25.7 / 25.2 |
+| ff_3v6 | 20.1 | 24.0 | 22.5 | 0.886 | 20.2 / 20.1 | 24.2 / 23.8 |
 
 | row | limit | worst | where | margin |
 |---|---|---|---|---|
-| settling | 40 ns | 31.9 ns | ss_3v0 | 20% |
-| settling_full | 40 ns | 36.2 ns | ss_3v0 | 9% |
-| output_cm | 50 mV | 27.1 mV | ff_3v0 | 46% |
+| settling | 40 ns | 31.4 ns | ss_3v0 | 22% |
+| settling_full | 40 ns | 36.2 ns | ss_3v0 | 10% |
+| output_cm | 50 mV | 26.9 mV | ff_3v0 | 46% |
 | supply_current | 1.2 mA | 0.895 mA | ss_3v6 | 25% |
-| settling_cm | 40 ns | 32.3 ns | ss_3v0, cm_shift -0.1 | 19% |
-| settling_full_cm | 40 ns | 36.7 ns | ss_3v0, cm_shift -0.1 | 8% |
+| settling_cm | 40 ns | 32.2 ns | ss_3v0, cm_shift -0.1 | 19% |
+| settling_full_cm | 40 ns | 36.6 ns | ss_3v0, cm_shift -0.1 | 8% |
 
 Extraction adds 6 to 8 ns to every step, mostly from the summing nodes' wiring (about 1 pF each in all, of which 0.6 pF lies inside the array) and the outputs' (1.4 pF each), which lower beta and load the OTA. The summing-node case costs at most 0.6 ns. The output common mode is the row that moves most. On the schematic it stays within 5 mV, while on the extracted block it alternates with the phase, about +5 to +12 mV at the end of the phases in which capacitor b serves and -15 to -20 mV where capacitor a serves, and it is still drifting by a few millivolts in the last 60 ns of a phase. We have not traced this further. It keeps 46% of its row.
 
 ### The step model against the bench
 
-`polnyq predictions`, which `.ci/run` runs after signoff, compares the sizing's step model and supply current with signoff's figures of the extracted block. It holds ss_3v0 within 30% for settling and 10% for the supply and records the other corners:
+`polnyq predictions`, which `.ci/run` runs after signoff, compares the sizing's step model and supply current with signoff's figures of the extracted block. It holds ss_3v0 within 30% for settling and 10% for the supply and records the other corners (the CI run of commit 37946f5):
 
 | corner | 1 V step, model / bench (ns) | 1.7 V step, model / bench (ns) | supply, predicted / bench (mA) |
 |---|---|---|---|
-| tt | 23.3 / 25.8 | 27.0 / 29.9 | 0.892 / 0.889 |
-| tt_3v0 | 23.6 / 26.5 | 27.4 / 30.6 | 0.891 / 0.888 |
-| tt_3v6 | 23.0 / 25.0 | 26.7 / 29.1 | 0.893 / 0.890 |
-| ss_3v0 | 27.8 / 31.9 | 31.9 / 36.2 | 0.893 / 0.891 |
-| ss_3v6 | 27.2 / 29.3 | 31.2 / 33.5 | 0.894 / 0.895 |
-| ff_3v0 | 19.4 / 21.6 | 22.9 / 25.5 | 0.885 / 0.884 |
-| ff_3v6 | 18.9 / 20.3 | 22.4 / 24.2 | 0.887 / 0.886 |
+| tt | 23.3 / 25.2 | 27.0 / 29.6 | 0.892 / 0.889 |
+| tt_3v0 | 23.6 / 26.4 | 27.4 / 30.7 | 0.891 / 0.888 |
+| tt_3v6 | 23.0 / 24.6 | 26.7 / 28.9 | 0.893 / 0.890 |
+| ss_3v0 | 27.8 / 31.4 | 31.9 / 36.2 | 0.893 / 0.891 |
+| ss_3v6 | 27.2 / 28.7 | 31.2 / 33.3 | 0.894 / 0.895 |
+| ff_3v0 | 19.4 / 21.5 | 22.9 / 25.5 | 0.885 / 0.884 |
+| ff_3v6 | 18.9 / 20.1 | 22.4 / 24.0 | 0.887 / 0.886 |
 
-The model reads 7 to 13% short on the extracted block and 12 to 31% long on the schematic, because it carries the budget's Cp and load but none of the extracted wiring. The supply agrees within 0.4% at every corner.
+The model reads 5 to 12% short on the extracted block and 12 to 31% long on the schematic, because it carries the budget's Cp and load but none of the extracted wiring. The supply agrees within 0.4% at every corner.
 
 ### The input pair's W halved
 
@@ -132,16 +132,20 @@ The increments must resolve 20 uV on 0.2 V. The deck runs with reltol = 1e-4, ab
 
 The extracted block at tt read -8.3e-5 at reltol 1e-4 and -8.4e-5 at 1e-5, and failed to converge at 1e-6. The post script (`benches/delta_post.py`) checks the output common mode and the summing nodes at the end of every measured phase (50 mV), but not after phase 1, where the first CMFB swaps still pull the output common mode up to 50 mV low (42 mV in the worst of the 40 samples, -25 mV at most later), each path's gain against a1 (25%) and the zero step (1% of a step), and prints delta = 1 and sqnr_db = 0 when a check fails. It then runs the behavioural type II loop of `polnyq.loop` with the measured delta (half-scale sine, Hann window over 2^16 samples, OSR 32) and prints sqnr_db, the stretch row. Because it imports the loop model, signoff must find the project's venv first on PATH, which `.ci/run` and `make signoff` arrange.
 
-The locked row runs 40 fixed-seed samples at tt, with the kit's MIM and transistor mismatch. `signoff run signoff/integrator.toml` on branch issue12 on 2026-12-24 gave:
+The locked row runs 40 fixed-seed samples at tt, with the kit's MIM and transistor mismatch. The clean-clone CI run of commit 37946f5 on two cores (2026-12-24) gave:
 
 | figure | value |
 |---|---|
-| delta, mean of 40 samples | -8.76e-5 |
-| delta, sigma | 7.66e-5 |
+| delta, mean of 40 samples | -8.75e-5 |
+| delta, sigma | 7.64e-5 |
 | mean - 3 sigma, mean + 3 sigma | -3.17e-4, +1.42e-4 (row: -3e-3 to +3e-3) |
-| delta, least and greatest sample | -2.58e-4, +4.4e-5 |
-| offset of C1's transfers less C2's, mean and sigma | 217 uV, 26 uV |
-| sqnr_db, least and greatest sample | 42.60, 43.19 dB (stretch row: at least 40) |
+| delta, least and greatest sample | -2.57e-4, +4.5e-5 |
+| offset of C1's transfers less C2's, mean and sigma | 217 uV, 25 uV |
+| output common mode over the measured phases, least and greatest | -29.0, +20.0 mV from vcm |
+| sqnr_db, least and greatest sample | 42.59, 43.21 dB (stretch row: at least 40) |
+| C1 fault: delta over its 40 samples | -2.65% to -2.61% (caught) |
+
+`make mc-draw SEED=2` (40 other samples) read 0 of 40 outside the row, mean -8.6e-5 and sigma 7.1e-5.
 
 The mean of -8.8e-5 is the layout's own. The C1 and C2 top-plate nets differ by 4.8 fF (p) and 7.0 fF (n) of wiring (doc/layout.md), and the mismatch of ten MIM units a capacitor, about 0.05% a unit, accounts for most of the sigma. The paths' offsets differ by about 217 uV a transfer, which is a tone at half the sampling rate and folds no noise, so it stays out of delta.
 
@@ -155,7 +159,7 @@ The noise row holds the input-referred noise from 20 Hz to 156.25 kHz under 25 u
 
 ### Static phases
 
-`benches/noise_static.sp` runs ngspice .noise on two networks in which every closed switch is a resistor, the worst on-resistance that the sizing found for its cell (288.5 ohm for `switch_sample`, 208.4 ohm for `switch_dump`). A fully-on 3.3 V nfet reads kT/C low in .noise, which is why no transistor switch is left in. The deck selects the sparse solver, because ngspice's noise analysis does not run under KLU.
+`benches/noise_static.sp` runs ngspice .noise on two networks in which every closed switch is a resistor, the worst on-resistance that the sizing found for its cell (288.5 ohm for `switch_sample`, 208.4 ohm for `switch_dump`). A fully-on 3.3 V nfet reads kT/C low in .noise, which is why no transistor switch is left in. The deck selects the sparse solver, because ngspice's noise analysis does not run under KLU. Every sweep runs at 10 points a decade. Each `noise` command solves its own operating point, and on the extracted OTA at the tt corners each of those starts with gmin stepping, so the OTA's supply and bias are switched off (`alter`) for the four sampling sweeps, which share only ideal sources with it, and `reset` restores them for the transfers. That took the static deck at tt from 70 to 45 s with the same figures.
 
 The sampling network holds all four sampling capacitors of an extra `caparray` between an ideal source at vcm and vcmx, each through two sample-switch resistances. The noise across each capacitor is integrated from 1 kHz to 10 THz, far past the RC corner on both sides. Our integral must agree with ngspice's `onoise_total` within 1%.
 
@@ -202,7 +206,7 @@ with n_u and n_y the differential input and reference noise, since the input was
 
 The bench prints every uV figure as 1000 when the output common mode or the summing nodes lie more than 50 mV off at the end of the warm-up or of the record, when a path's gain is more than 5% off a1, when b_u or b_y is more than 10% off g, when a capacitor's sampled noise is more than 30% off kT/C in power, when the fixture's output common mode is more than 50 mV off vcm, or when a flicker integral comes out negative. The extracted array's plate parasitics take about 10% off kT/C, and the high MIM corner another 10%. A failed ngspice run, an ngspice error line, a missing or garbled spectrum or record and a missing plan key make the script exit with 1.
 
-The transient runs with reltol = 1e-3 and a 20 ns step limit. With every trnoise amplitude at zero (`--at noise_scale=0`) the fit's residual on the extracted integrator was 0.31 uV rms at tt and 0.66 uV at ss_3v0, 1.6% and 3.3% of the 19 to 20 uV increment that the noise gives. After about 20 quiet phases the increments repeat within 0.01 uV. What is left is the offsets of the two paths (-35 and -194 uV a phase at tt) still settling over the first 10 quiet phases.
+The record has N = 24 quiet phases in CI, which the CI budget sets (doc/ci_budget.md). The transient runs with reltol = 1e-3 and a 20 ns step limit. With every trnoise amplitude at zero (`--at noise_scale=0`) the fit's residual on the extracted integrator was 0.31 uV rms at tt and 0.66 uV at ss_3v0, 1.6% and 3.3% of the 19 to 20 uV increment that the noise gives. After about 20 quiet phases the increments repeat within 0.01 uV. What is left is the offsets of the two paths (-35 and -194 uV a phase at tt) still settling over the first 10 quiet phases.
 
 ### Results
 
@@ -218,18 +222,25 @@ The transient runs with reltol = 1e-3 and a 20 ns step limit. With every trnoise
 | ff_3v0 | 17.10 | 16.59 | 0.13 | 4.12 | 17.23 | 44.51 / 41.57 | 0.19993 |
 | ff_3v6 | 17.13 | 16.63 | 0.21 | 4.09 | 15.67 | 44.51 / 41.57 | 0.19994 |
 
-`signoff sim signoff/integrator.toml noise --corner tt,ss_3v0` gave, on the extracted integrator:
+The sign-off runs the short form with N = 24 at every corner on the extracted integrator. The clean-clone CI run of commit 37946f5 on two cores (2026-12-24) gave:
 
-| corner | vn_inband_uv | vn_white_uv | vn_scatter_pct | vn_flicker_uv | vn_raw_uv | ktc_uv / expected | b_u, b_y | gain |
+| corner | vn_inband_uv | vn_white_uv | vn_scatter_pct | vn_flicker_uv | vn_raw_uv | vn_floor_pct | ktc_uv / expected | gain |
 |---|---|---|---|---|---|---|---|---|
-| tt | 17.03 | 16.44 | 0.70 | 4.42 | 16.68 | 44.83 / 47.17 | 0.1957, 0.1926 | 0.19908 |
-| ss_3v0 | 18.11 | 17.48 | 0.79 | 4.75 | 18.66 | 46.20 / 51.53 | 0.1994, 0.1977 | 0.19912 |
+| tt | 17.15 | 16.57 | 0.94 | 4.43 | 16.92 | 4.0 | 44.83 / 47.17 | 0.19907 |
+| tt_3v0 | 17.19 | 16.60 | 1.28 | 4.45 | 16.36 | 5.0 | 44.83 / 47.17 | 0.19903 |
+| tt_3v6 | 16.99 | 16.41 | 0.71 | 4.41 | 17.35 | 3.1 | 44.83 / 47.17 | 0.19907 |
+| ss_3v0 | 17.69 | 17.04 | 1.24 | 4.76 | 20.96 | 6.3 | 46.20 / 51.53 | 0.19912 |
+| ss_3v6 | 18.00 | 17.39 | 1.44 | 4.67 | 17.68 | 6.0 | 46.20 / 51.53 | 0.19915 |
+| ff_3v0 | 16.03 | 15.48 | 2.12 | 4.15 | 13.32 | 7.5 | 42.00 / 41.57 | 0.19893 |
+| ff_3v6 | 16.16 | 15.62 | 0.40 | 4.12 | 15.34 | 1.7 | 42.00 / 41.57 | 0.19893 |
+
+The worst is 18.00 uV at ss_3v6, 28% under the row, where the sizing predicts 22.07 uV at 85 C. vn_raw_uv, the bare variance of 24 increments, scatters by 15% and spans 13.3 to 21.0 uV over the corners. Earlier runs with N = 40 read 17.03 and 18.11 uV at tt and ss_3v0 (b_u, b_y = 0.1957, 0.1926 against g = 0.19908 at tt).
 
 The sizing's white noise at 27 C is 19.62 uV (doc/sizing.md, with gamma_nf = 2.25), and the schematic reads 17.72 uV at tt. The transfer phase adds 30% of kT/C on each side on the schematic, against the 77% that gamma_nf beta Cs / CL_eff predicts.
 
 vn_raw_uv scatters by 11.5% rms with 40 phases, as its own scatter says (13.9 to 21.7 uV over the seven schematic corners), while three schematic runs at tt read vn_white_uv from 17.68 to 17.72 uV and two extracted ones 16.44 and 16.58 uV, within their printed scatter. Note that b_u and b_y come out up to 3% under g, mostly because trnoise ramps linearly across a phase and the circuit lags the ramp, so vn_white_uv reads that much low. That bias is not in vn_scatter_pct.
 
-On the extracted integrator a corner took 36 to 90 s for the static deck and 100 to 115 s for the clocked one (2,783 to 2,925 points, 36 to 39 ms a point, 2.2 to 2.5 s a phase), with other work on the machine. Seven corners thus come to about 20 CPU-minutes. The schematic took 28 s a corner.
+In that CI run, with the tests sharing the two cores, a corner took 25 to 205 s for the static deck (the tt corners' operating points all started with gmin stepping, before the OTA was switched off for the sampling sweeps) and 80 to 186 s for the clocked one (1,810 to 1,943 points). Seven corners came to about 27 CPU-minutes there. With N = 40 on an eight-core machine a corner took 36 to 90 s and 100 to 115 s. The schematic takes 28 s a corner.
 
 ### Long record
 
