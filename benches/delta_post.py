@@ -1,14 +1,13 @@
 #!/usr/bin/env python3
 """Path gain mismatch of the integrator's delta bench, and the behavioural SQNR that it gives."""
 
-import os
 import sys
 from pathlib import Path
 
 # the other benches' post scripts, for their readers of ngspice's output, and the project's loop model
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(1, str(Path(__file__).resolve().parents[1]))
-from ota_post import PostError, read, scalar  # noqa: E402
+from ota_post import PostError, folder_main, read, scalar  # noqa: E402
 from settling_post import at, rows  # noqa: E402
 
 COLUMNS = ("time", "vod", "vocm", "xcm")
@@ -140,20 +139,7 @@ def measure(folder, spec_path=SPEC):
 
 
 def main(argv):
-    if len(argv) > 2:
-        print(f"usage: {argv[0]} [RUN_FOLDER]  (default $SIGNOFF_DIR)", file=sys.stderr)
-        return 2
-    folder = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print(f"{argv[0]}: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        lines = measure(folder)
-    except PostError as failure:
-        print(f"delta post: {failure}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return folder_main(argv, measure, "delta")
 
 
 if __name__ == "__main__":

@@ -14,6 +14,7 @@ from pathlib import Path
 # the other benches' post scripts, for their readers of ngspice's output
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from ota_post import NUMBER, PostError, numeric_rows, read, scalar  # noqa: E402
+from settling_post import at, rows  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
 PLAN = BENCHES.parent / "build/plan/integrator.json"
@@ -229,31 +230,7 @@ def worst(values):
 # clocked record
 
 def records(path):
-    rows = numeric_rows([line for line in read(path).splitlines() if line.strip()], CLOCKED_COLUMNS, path)
-    for number, row in enumerate(rows, 2):
-        if not all(math.isfinite(value) for value in row):
-            raise PostError(f"{path}, line {number}: not finite")
-        if number > 2 and row[0] <= rows[number - 3][0]:
-            raise PostError(f"{path}, line {number}: time {row[0]:g} s does not advance")
-    if len(rows) < 2:
-        raise PostError(f"{path}: fewer than two points")
-    return rows
-
-
-def value_at(rows, column, instant, path):
-    """Linear interpolation of a column at an instant inside the record."""
-    if not rows[0][0] <= instant <= rows[-1][0]:
-        raise PostError(f"{path}: {instant * 1e9:g} ns lies outside the record, which ends at {rows[-1][0] * 1e9:g} ns")
-    low, high = 0, len(rows) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if rows[middle][0] <= instant:
-            low = middle
-        else:
-            high = middle
-    (t0, *a), (t1, *b) = rows[low], rows[high]
-    share = 0.0 if t1 == t0 else (instant - t0) / (t1 - t0)
-    return a[column - 1] + share * (b[column - 1] - a[column - 1])
+    return rows(read(path), path, CLOCKED_COLUMNS)
 
 
 def path_of(phase):
@@ -263,10 +240,10 @@ def path_of(phase):
 def phase_samples(rows, phases, path):
     """Output increment of each phase, and the differential input and reference noise at each phase's end."""
     count = FIRST_QUIET - 1 + phases
-    ends = [None] + [value_at(rows, 1, k * PHASE_S + READ_S, path) for k in range(1, count + 1)]
+    ends = [None] + [at(rows, 1, k * PHASE_S + READ_S, path) for k in range(1, count + 1)]
     steps = [None, None] + [after - before for before, after in zip(ends[1:], ends[2:])]
-    sampled = [value_at(rows, 4, k * PHASE_S, path) - value_at(rows, 5, k * PHASE_S, path) for k in range(count + 1)]
-    reference = [value_at(rows, 6, k * PHASE_S, path) - value_at(rows, 7, k * PHASE_S, path) for k in range(count + 1)]
+    sampled = [at(rows, 4, k * PHASE_S, path) - at(rows, 5, k * PHASE_S, path) for k in range(count + 1)]
+    reference = [at(rows, 6, k * PHASE_S, path) - at(rows, 7, k * PHASE_S, path) for k in range(count + 1)]
     return steps, sampled, reference
 
 
@@ -398,8 +375,8 @@ def noise_figures(steps, sampled, reference, phases, sigma_in, sigma_ref, osr, v
 def operating_failures(rows, vcm, target, instants, path):
     failures = []
     for instant in instants:
-        vocm = value_at(rows, 2, instant, path)
-        xcm = value_at(rows, 3, instant, path)
+        vocm = at(rows, 2, instant, path)
+        xcm = at(rows, 3, instant, path)
         if abs(vocm - vcm) > CM_LIMIT_V:
             failures.append(f"at {instant * 1e9:g} ns the output common mode is {vocm:.4f} V, "
                             f"{abs(vocm - vcm) * 1e3:.1f} mV from vcm")

@@ -405,6 +405,24 @@ def swing(folder):
 BENCHES = {"loopgain": loopgain, "swing": swing}
 
 
+def folder_main(argv, measure, label):
+    """Command line of a post script whose only argument is the run folder."""
+    if len(argv) > 2:
+        print(f"usage: {argv[0]} [RUN_FOLDER]  (default $SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    folder = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"{argv[0]}: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        lines = measure(folder)
+    except PostError as failure:
+        print(f"{label} post: {failure}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
 def main(argv):
     if len(argv) not in (2, 3) or argv[1] not in BENCHES:
         print(f"usage: {argv[0]} {{{'|'.join(BENCHES)}}} [RUN_FOLDER]  (default $SIGNOFF_DIR)", file=sys.stderr)

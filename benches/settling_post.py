@@ -2,13 +2,12 @@
 """Settling times, output common mode and supply current of the integrator's settling bench, from one run."""
 
 import math
-import os
 import sys
 from pathlib import Path
 
 # the OTA benches' post script, for its readers of ngspice's output
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from ota_post import PostError, numeric_rows, read, scalar  # noqa: E402
+from ota_post import PostError, folder_main, numeric_rows, read, scalar  # noqa: E402
 
 COLUMNS = ("time", "vod", "vocm", "xcm", "idd")
 
@@ -160,20 +159,7 @@ def measure(folder):
 
 
 def main(argv):
-    if len(argv) > 2:
-        print(f"usage: {argv[0]} [RUN_FOLDER]  (default $SIGNOFF_DIR)", file=sys.stderr)
-        return 2
-    folder = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print(f"{argv[0]}: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        lines = measure(folder)
-    except PostError as failure:
-        print(f"settling post: {failure}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return folder_main(argv, measure, "settling")
 
 
 if __name__ == "__main__":
