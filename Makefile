@@ -10,6 +10,9 @@ SOURCES = $(shell find polnyq -name '*.py' -o -name '*.j2')
 
 PLAN = build/plan/integrator.json
 NETLISTS = $(SCHEMATICS:%=build/netlist/%.spice)
+PLL_SPEC ?= specs/pll.toml
+PLL_PLAN = build/plan/pll.json
+PLL_NETLISTS = build/netlist/loopfilter.spice
 GDS = $(CELLS:%=build/gds/%.gds)
 
 all: venv netlists gds
@@ -21,13 +24,20 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-plan: $(PLAN)
+plan: $(PLAN) $(PLL_PLAN)
 $(PLAN): $(SPEC) $(SOURCES)
 	$(PYTHON) -m polnyq plan $(SPEC) -o $@
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(PLL_NETLISTS)
 $(NETLISTS) &: $(PLAN)
 	$(PYTHON) -m polnyq netlist $(PLAN) -o build/netlist
+
+# the PLL's plan reads the committed passive device table, not ngspice
+$(PLL_PLAN): $(PLL_SPEC) $(SOURCES) tables/passives.csv
+	$(PYTHON) -m polnyq plan $(PLL_SPEC) -o $@
+
+$(PLL_NETLISTS) &: $(PLL_PLAN)
+	$(PYTHON) -m polnyq netlist $(PLL_PLAN) -o build/netlist
 
 gds: $(GDS)
 $(GDS) &: $(PLAN)
@@ -35,6 +45,9 @@ $(GDS) &: $(PLAN)
 
 loop: venv
 	$(PYTHON) -m polnyq loop $(SPEC)
+
+pll: venv
+	$(PYTHON) -m polnyq pll $(PLL_SPEC)
 
 check-rings: $(GDS)
 	$(PYTHON) -m polnyq check-rings build/gds/caparray.gds caparray
@@ -59,6 +72,9 @@ test: all
 signoff: all
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff run signoff/integrator.toml
 
+signoff-pll: all
+	signoff run signoff/pll.toml
+
 # A new-seed draw of the delta bench's 40 samples, outside CI: a score, not a gate.
 mc-draw: all
 	test -n "$(SEED)" || { echo "make mc-draw needs SEED=N" >&2; exit 2; }
@@ -75,4 +91,4 @@ noise-long: all
 clean:
 	rm -rf build
 
-.PHONY: all venv plan netlists gds loop check-rings pictures tables test signoff mc-draw noise-long clean
+.PHONY: all venv plan netlists gds loop pll signoff-pll check-rings pictures tables test signoff mc-draw noise-long clean

@@ -8,8 +8,11 @@ CELLS = ("caparray", "ota", "cmfb", "integrator")
 
 
 def command_plan(args):
-    from polnyq import plan
-    plan.write(args.spec, args.output)
+    from polnyq import plan, pll_plan
+    if pll_plan.is_pll(args.spec):
+        pll_plan.write(args.spec, args.output)
+    else:
+        plan.write(args.spec, args.output)
 
 
 def command_netlist(args):
@@ -17,6 +20,9 @@ def command_netlist(args):
     record = plan.read(args.plan)
     out = Path(args.output)
     out.mkdir(parents=True, exist_ok=True)
+    if record.get("kind") == "pll":
+        (out / "loopfilter.spice").write_text(netlist.loopfilter(record))
+        return
     for cell in CELLS:
         (out / f"{cell}.spice").write_text(getattr(netlist, cell)(record))
     for cell, text in netlist.switch_cells(record).items():
@@ -70,6 +76,11 @@ def command_predictions(args):
 def command_mc_count(args):
     from polnyq import draw
     return draw.run(args.folder, args.seed, args.limits)
+
+
+def command_pll(args):
+    from polnyq.sizing import pll_command
+    return pll_command.run(args)
 
 
 def command_flicker(args):
@@ -135,6 +146,12 @@ def main(argv=None):
     sub.add_argument("--seed", required=True)
     sub.add_argument("--limits", default="signoff/integrator.limits.toml")
     sub.set_defaults(run=command_mc_count)
+
+    sub = commands.add_parser("pll", help="size the PLL's pump current and loop filter, with corners and lock time")
+    sub.add_argument("spec")
+    sub.add_argument("--table", help="passive device table (default tables/passives.csv)")
+    sub.add_argument("--limits", help="limits file whose corners are sized (default signoff/pll.limits.toml)")
+    sub.set_defaults(run=command_pll)
 
     args = parser.parse_args(argv)
     try:

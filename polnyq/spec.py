@@ -121,17 +121,17 @@ def read_toml(path, error=SpecError, what="spec file"):
         raise error(f"{path}: not valid TOML ({problem})") from None
 
 
-def load(path):
+def read_values(path, keys):
+    """Every key of a spec file in its unit: lengths in whole nm, other quantities in SI units."""
     path = Path(path)
     data = read_toml(path)
 
     values = {}
-    for key, kind in KEYS.items():
+    for key, kind in keys.items():
         section, name = key.split(".")
         if name not in data.get(section, {}):
             raise SpecError(f"{path}: missing key {key}")
         raw = data[section][name]
-        # lengths are held in whole nm, every other quantity in SI units
         if kind == "m":
             values[name] = length(raw, key, path)
         elif isinstance(kind, str):
@@ -152,8 +152,14 @@ def load(path):
         if not isinstance(table, dict):
             raise SpecError(f"{path}: unknown key {section}")
         for name in table:
-            if f"{section}.{name}" not in KEYS:
+            if f"{section}.{name}" not in keys:
                 raise SpecError(f"{path}: unknown key {section}.{name}")
+    return values
+
+
+def load(path):
+    path = Path(path)
+    values = read_values(path, KEYS)
 
     # ranges
     def positive(key, value):
@@ -232,3 +238,158 @@ def load(path):
                 noise_inband=values["inband"], scatter_margin=values["scatter_margin"],
                 flicker_share=values["flicker_share"], cl=values["cl"], cp=values["cp"],
                 ccm=values["ccm"], ibias=values["ibias"])
+
+
+# PLL
+
+PLL_KEYS = {
+    "reference.frequency": "Hz",
+    "reference.divider": int,
+    "vco.control_low": "V",
+    "vco.control_high": "V",
+    "vco.frequency_low": "Hz",
+    "vco.frequency_high": "Hz",
+    "loop.crossover": "Hz",
+    "loop.phase_margin": float,
+    "loop.third_pole": float,
+    "loop.c3_ratio": float,
+    "loop.reset_delay": "s",
+    "corners.crossover_min": "Hz",
+    "corners.crossover_max": "Hz",
+    "corners.margin_min": float,
+    "pump.start": "A",
+    "pump.step": "A",
+    "pump.floor": "A",
+    "pump.headroom": "V",
+    "filter.capacitance_max": "F",
+    "filter.c1_unit": "m",
+    "filter.c2_unit": "m",
+    "filter.c3_unit": "m",
+    "filter.resistor_width": "m",
+    "filter.resistor_max_length": "m",
+    "operating.vdd_min": "V",
+    "operating.vdd_max": "V",
+    "lock.tolerance": float,
+    "lock.hold": int,
+    "lock.record": "s",
+}
+
+# widths of sky130_fd_pr__res_xhigh_po that the kit draws
+XHIGH_PO_WIDTHS_UM = (0.35, 0.69, 1.41, 2.85, 5.73)
+
+
+@dataclass(frozen=True)
+class PllSpec:
+    path: str
+    fref: float
+    divider: int
+    vco: tuple
+    crossover: float
+    phase_margin: float
+    third_pole: float
+    c3_ratio: float
+    reset_delay: float
+    crossover_min: float
+    crossover_max: float
+    margin_min: float
+    pump_start: float
+    pump_step: float
+    pump_floor: float
+    headroom: float
+    capacitance_max: float
+    units_um: dict
+    resistor_width_um: float
+    resistor_max_length_um: float
+    vdd_min: float
+    vdd_max: float
+    tolerance: float
+    hold: int
+    record: float
+
+    @property
+    def fout(self):
+        return self.fref * self.divider
+
+    @property
+    def kvco(self):
+        """VCO gain in Hz/V over the table's linear part."""
+        (v_low, f_low), (v_high, f_high) = self.vco
+        return (f_high - f_low) / (v_high - v_low)
+
+    @property
+    def vctl_lock(self):
+        (v_low, f_low), _ = self.vco
+        return v_low + (self.fout - f_low) / self.kvco
+
+
+def load_pll(path):
+    path = Path(path)
+    values = read_values(path, PLL_KEYS)
+
+    def positive(key):
+        value = values[key.split(".")[1]]
+        if not value > 0 or not math.isfinite(value):
+            raise SpecError(f"{path}: {key} must be positive, not {value:g}")
+
+    for key in ("reference.frequency", "reference.divider", "vco.frequency_low", "loop.crossover",
+                "loop.phase_margin", "loop.third_pole", "loop.reset_delay", "corners.crossover_min",
+                "corners.margin_min", "pump.start", "pump.step", "pump.floor", "pump.headroom",
+                "filter.capacitance_max", "operating.vdd_min", "lock.tolerance", "lock.hold", "lock.record"):
+        positive(key)
+    if values["c3_ratio"] < 0 or not math.isfinite(values["c3_ratio"]):
+        raise SpecError(f"{path}: loop.c3_ratio must not be negative, not {values['c3_ratio']:g}")
+    if not values["control_low"] < values["control_high"]:
+        raise SpecError(f"{path}: vco.control_low must be below vco.control_high")
+    if not values["frequency_low"] < values["frequency_high"]:
+        raise SpecError(f"{path}: vco.frequency_low must be below vco.frequency_high")
+    fout = values["frequency"] * values["divider"]
+    if not values["frequency_low"] < fout < values["frequency_high"]:
+        raise SpecError(f"{path}: the output of {fout / 1e6:g} MHz lies outside the VCO's range of "
+                        f"{values['frequency_low'] / 1e6:g} to {values['frequency_high'] / 1e6:g} MHz")
+    if not values["phase_margin"] < 90:
+        raise SpecError(f"{path}: loop.phase_margin must be under 90 degrees, not {values['phase_margin']:g}")
+    if not values["crossover_min"] <= values["crossover"] <= values["crossover_max"]:
+        raise SpecError(f"{path}: loop.crossover must lie from corners.crossover_min to corners.crossover_max")
+    if values["margin_min"] > values["phase_margin"]:
+        raise SpecError(f"{path}: corners.margin_min is above loop.phase_margin")
+    if values["floor"] > values["start"]:
+        raise SpecError(f"{path}: pump.floor is above pump.start")
+    if values["vdd_min"] > values["vdd_max"]:
+        raise SpecError(f"{path}: operating.vdd_min is above operating.vdd_max")
+    if not 0 < values["tolerance"] < 0.5:
+        raise SpecError(f"{path}: lock.tolerance is a share of the reference period under 0.5, "
+                        f"not {values['tolerance']:g}")
+
+    units = {}
+    for name in ("c1", "c2", "c3"):
+        size = values[f"{name}_unit"]
+        if not rules.CAPM_1 <= size <= rules.CAPM_6:
+            raise SpecError(f"{path}: filter.{name}_unit = {size / 1000:g} um lies outside the kit's capm sides "
+                            f"of {rules.CAPM_1 / 1000:g} um (capm.1) to {rules.CAPM_6 / 1000:g} um (capm.6)")
+        units[name] = size / 1000
+    width = values["resistor_width"] / 1000
+    if width not in XHIGH_PO_WIDTHS_UM:
+        raise SpecError(f"{path}: filter.resistor_width = {width:g} um is not a width of the kit's "
+                        f"sky130_fd_pr__res_xhigh_po ({', '.join(f'{w:g}' for w in XHIGH_PO_WIDTHS_UM)} um)")
+    if not values["resistor_max_length"] > 0:
+        raise SpecError(f"{path}: filter.resistor_max_length must be positive")
+
+    window = (values["headroom"], values["vdd_min"] - values["headroom"])
+    vctl = values["control_low"] + (fout - values["frequency_low"]) * (values["control_high"] - values["control_low"]) \
+        / (values["frequency_high"] - values["frequency_low"])
+    if not window[0] <= vctl <= window[1]:
+        raise SpecError(f"{path}: the lock point of {vctl:.3g} V lies outside the pump's output window of "
+                        f"{window[0]:g} V to {window[1]:g} V at operating.vdd_min")
+
+    return PllSpec(path=str(path), fref=values["frequency"], divider=values["divider"],
+                   vco=((values["control_low"], values["frequency_low"]),
+                        (values["control_high"], values["frequency_high"])),
+                   crossover=values["crossover"], phase_margin=values["phase_margin"],
+                   third_pole=values["third_pole"], c3_ratio=values["c3_ratio"], reset_delay=values["reset_delay"],
+                   crossover_min=values["crossover_min"], crossover_max=values["crossover_max"],
+                   margin_min=values["margin_min"], pump_start=values["start"], pump_step=values["step"],
+                   pump_floor=values["floor"], headroom=values["headroom"],
+                   capacitance_max=values["capacitance_max"], units_um=units, resistor_width_um=width,
+                   resistor_max_length_um=values["resistor_max_length"] / 1000, vdd_min=values["vdd_min"],
+                   vdd_max=values["vdd_max"], tolerance=values["tolerance"], hold=values["hold"],
+                   record=values["record"])

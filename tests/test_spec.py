@@ -14,8 +14,8 @@ ENTRY = re.compile(r"\s*(\w+)\s*=")
 HEADER = re.compile(r"\s*\[(\w+)\]")
 
 
-def write_spec(directory, changes):
-    """Write the real spec into directory with lines replaced.
+def write_spec(directory, changes, source=SPEC):
+    """Write a real spec into directory with lines replaced.
 
     changes maps "section.key" (or a bare key for the top level) to its new TOML value, or to None
     to drop the line. A key that is not in the file is added at the end of its table.
@@ -30,7 +30,7 @@ def write_spec(directory, changes):
                 lines.append(f"{key.rpartition('.')[2]} = {value}")
 
     section = ""    # top level
-    for line in SPEC.read_text().splitlines():
+    for line in Path(source).read_text().splitlines():
         header = HEADER.match(line)
         entry = ENTRY.match(line)
         if header:
@@ -49,7 +49,7 @@ def write_spec(directory, changes):
         lines.append(f"[{section}]")
         add_new(section)
 
-    path = directory / "integrator.toml"
+    path = directory / Path(source).name
     path.write_text("\n".join(lines) + "\n")
     return path
 

@@ -68,3 +68,12 @@ def integrator(plan_record):
         spec=plan_record["spec"], ports=record["ports"], caparray_nets=record["caparray_nets"],
         ota_nets=[record["ota_nets"][port] for port in ota_ports],
         cmfb_nets=[record["cmfb_nets"][port] for port in cmfb_ports], switches=record["switches"])
+
+
+def loopfilter(plan_record):
+    record = plan_record["pll"]["loopfilter"]
+    resistors = {name: {**entry, "w_um": f"{entry['w_um']:g}", "l_um": f"{entry['l_um']:g}"}
+                 for name, entry in record["resistors"].items()}
+    capacitors = {name: {**entry, "side_um": f"{entry['side_um']:g}"} for name, entry in record["capacitors"].items()}
+    return TEMPLATES.get_template("loopfilter.spice.j2").render(
+        spec=plan_record["spec"], ports=record["ports"], resistors=resistors, capacitors=capacitors)

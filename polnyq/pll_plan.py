@@ -1,0 +1,45 @@
+"""The PLL's plan record: the sized pump current and the loop filter's devices."""
+
+import json
+from pathlib import Path
+
+from polnyq import passives
+from polnyq import spec as specs
+from polnyq.sizing import pll
+
+PORTS = ("cp", "vctl", "vss")
+# inner node between R1 and C1
+INNER = "n1"
+NETS = {"c1": (INNER, "vss"), "c2": ("cp", "vss"), "c3": ("vctl", "vss"), "r1": ("cp", INNER), "r3": ("cp", "vctl")}
+
+
+def is_pll(spec_path):
+    return "reference" in specs.read_toml(spec_path)
+
+
+def build(spec_path, table=None):
+    spec = specs.load_pll(spec_path)
+    design = pll.size(spec, table or passives.load())
+    capacitors = {name: {"units": design.units[name], "side_um": spec.units_um[name], "top": NETS[name][0],
+                         "bottom": NETS[name][1]}
+                  for name in ("c1", "c2", "c3") if design.units[name]}
+    resistors = {name: {"w_um": spec.resistor_width_um, "l_um": round(design.lengths_um[name], 3),
+                        "ends": list(NETS[name]), "sub": "vss"}
+                 for name in ("r1", "r3") if design.lengths_um[name]}
+    if "r3" not in resistors:
+        raise specs.SpecError(f"{spec_path}: the loopfilter cell needs its third pole, so loop.c3_ratio must be "
+                              f"above 0")
+    return {"kind": "pll", "spec": str(spec_path),
+            "pll": {"icp_a": design.icp,
+                    "loopfilter": {"ports": list(PORTS), "capacitors": capacitors, "resistors": resistors,
+                                   "nominal": {name: getattr(design.nominal, name) for name in NETS}},
+                    "bench": {"icp_a": design.icp, "kvco_hz_v": spec.kvco, "divider": spec.divider,
+                              "vctl_v": spec.vctl_lock}}}
+
+
+def write(spec_path, out_path):
+    record = build(spec_path)
+    out_path = Path(out_path)
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    out_path.write_text(json.dumps(record, indent=1) + "\n")
+    return record
