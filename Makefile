@@ -52,6 +52,9 @@ doc/caparray.png doc/ota.png doc/cmfb.png doc/integrator.png: doc/%.png: build/g
 tables: venv
 	$(PYTHON) -m polnyq tables -o tables
 
+passives: venv
+	$(PYTHON) -m polnyq passives -o tables
+
 test: all
 	$(PYTHON) -m pytest -q -rx tests
 
@@ -75,4 +78,4 @@ noise-long: all
 clean:
 	rm -rf build
 
-.PHONY: all venv plan netlists gds loop check-rings pictures tables test signoff mc-draw noise-long clean
+.PHONY: all venv plan netlists gds loop check-rings pictures tables passives test signoff mc-draw noise-long clean

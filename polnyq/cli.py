@@ -57,6 +57,11 @@ def command_tables(args):
     return devices.report(args.output, args.jobs)
 
 
+def command_passives(args):
+    from polnyq import passives
+    return passives.report(args.output)
+
+
 def command_size(args):
     from polnyq.sizing import command
     return command.run(args)
@@ -114,6 +119,10 @@ def main(argv=None):
     sub.add_argument("-o", "--output", default="tables")
     sub.add_argument("-j", "--jobs", type=int, default=4, help="ngspice runs at once (at most 4)")
     sub.set_defaults(run=command_tables)
+
+    sub = commands.add_parser("passives", help="measure the PLL loop filter's poly resistor and MIM unit in ngspice at every PLL corner")
+    sub.add_argument("-o", "--output", default="tables")
+    sub.set_defaults(run=command_passives)
 
     sub = commands.add_parser("size", help="size Cs and CFB from kT/C, each value with its equation")
     sub.add_argument("spec")
