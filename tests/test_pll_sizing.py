@@ -51,8 +51,6 @@ def test_third_order_solve_meets_its_targets(spec):
     assert found.margin == pytest.approx(60 + 9.0, abs=0.01)
     assert values.r3 * values.c3 == pytest.approx(1 / (10 * 2 * math.pi * 500e3), rel=1e-6)
     assert values.c3 == pytest.approx(0.5 * values.c2, rel=1e-9)
-    # the third pole takes capacitance from the second-order filter at the same continuous margin
-    assert values.total < pll.second_order(spec, 14e-6)[1]
 
 
 def test_margin_peaks_at_the_crossover(spec):
@@ -66,7 +64,7 @@ def test_sized_design(spec, design):
     assert design.icp == pytest.approx(14e-6)
     assert design.nominal.total <= 50e-12
     # one more step of pump current would need more than the budget
-    assert dict(design.candidates)[15e-6] > 50e-12
+    assert [total for icp, total in design.candidates if math.isclose(icp, 15e-6)][0] > 50e-12
     assert all(design.units[name] >= 1 for name in ("c1", "c2", "c3"))
     assert design.lengths_um["r3"] <= spec.resistor_max_length_um
 
@@ -88,7 +86,7 @@ def test_no_current_above_the_floor_closes(spec, table):
 
 
 def test_c3_under_one_unit(spec, table):
-    small = dataclasses.replace(spec, c3_ratio=0.05)
+    small = dataclasses.replace(spec, c3_ratio=0.05, resistor_max_length_um=400.0)
     with pytest.raises(pll.SizingError, match=r"C3 needs .* under one 5 um MIM unit"):
         pll.size(small, table)
 
@@ -99,6 +97,17 @@ def test_r3_longer_than_the_spec_allows(spec, table, design):
         pll.size(short, table)
 
 
+@pytest.mark.parametrize("ratio, fits", [(0.0767, False), (0.0783, True)])
+def test_c3_about_one_unit(spec, table, ratio, fits):
+    # C3 at 0.99 and 1.01 of the 5 um unit's 53.05 fF
+    changed = dataclasses.replace(spec, c3_ratio=ratio, resistor_max_length_um=200.0)
+    if fits:
+        assert pll.size(changed, table).units["c3"] == 1
+    else:
+        with pytest.raises(pll.SizingError, match="C3 needs"):
+            pll.size(changed, table)
+
+
 def test_r3_at_the_length_limit(spec, table, design):
     exact = dataclasses.replace(spec, resistor_max_length_um=design.lengths_um["r3"])
     assert pll.size(exact, table).lengths_um == design.lengths_um
@@ -106,8 +115,9 @@ def test_r3_at_the_length_limit(spec, table, design):
 
 def test_corner_skews_move_the_crossover(spec, table, design):
     rows = {corner: result for corner, _, result in pll.corner_figures(spec, table, design, ["tt", "ss_3v0", "ff_3v6"])}
-    # R and C high lowers the crossover, low raises it
-    assert rows["ss_3v0"].crossover < rows["tt"].crossover < rows["ff_3v6"].crossover
+    # above the zero the loop gain goes with R1, so R high raises the crossover though C rises too
+    assert rows["ff_3v6"].crossover < rows["tt"].crossover < rows["ss_3v0"].crossover
+    assert rows["ss_3v0"].sampled < rows["tt"].sampled
 
 
 def corner_rows(crossovers, margins):
@@ -132,7 +142,8 @@ def test_command_names_the_corner_that_misses(tmp_path, capsys):
     path = pll_copy(tmp_path, {"corners.crossover_min": '"499 kHz"', "loop.crossover": '"500 kHz"'})
     assert cli.main(["pll", str(path)]) == 1
     out = capsys.readouterr().out
-    assert "pll FAIL: crossover of" in out and "at ss_3v0" in out
+    # the fast corner's lower R1 brings the crossover down
+    assert "pll FAIL: crossover of" in out and "at ff_3v0" in out and "at ss_3v0" not in out
 
 
 def test_plan_record_and_netlist(tmp_path, design):

@@ -161,8 +161,8 @@ def realise(spec, table, ideal):
             units[name] = 0
             continue
         unit = unit_capacitance(table, "tt", spec.units_um[name])
-        units[name] = round(value / unit)
-        if units[name] < 1:
+        units[name] = max(1, round(value / unit))
+        if value < unit:
             problems.append(f"{name.upper()} needs {value * 1e15:.1f} fF, under one {spec.units_um[name]:g} um "
                             f"MIM unit of {unit * 1e15:.1f} fF")
     lengths = {}
@@ -199,12 +199,13 @@ def size(spec, table):
         icp = spec.pump_start - k * spec.pump_step
         ideal = solve(spec, icp)
         units, lengths, problems = realise(spec, table, ideal)
-        nominal = at_corner(spec, table, units, lengths, "tt")
-        candidates.append((icp, nominal.total))
-        if nominal.total <= spec.capacitance_max * (1 + 1e-9):
+        total = sum(count * unit_capacitance(table, "tt", spec.units_um[name]) for name, count in units.items() if count)
+        candidates.append((icp, total))
+        if total <= spec.capacitance_max * (1 + 1e-9):
             if problems:
                 raise SizingError(f"at {icp * 1e6:g} uA, the largest pump current within "
                                   f"{spec.capacitance_max * 1e12:g} pF: " + "; ".join(problems))
+            nominal = at_corner(spec, table, units, lengths, "tt")
             return Design(icp=icp, ideal=ideal, units=units, lengths_um=lengths, nominal=nominal,
                           candidates=tuple(candidates), results=tuple(trace(spec, table, icp, ideal, units, lengths,
                                                                              nominal)))
