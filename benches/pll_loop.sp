@@ -4,6 +4,7 @@
 .param kvco = 100meg   $ pll.bench.kvco_hz_v
 .param ndiv = 16       $ pll.bench.divider
 .param vctl0 = 1.5     $ pll.bench.vctl_v
+.param fref = 10meg    $ pll.bench.fref_hz
 .param twopi = 6.283185307179586
 
 * loop filter
@@ -15,6 +16,7 @@ gpump 0 cp 0 pfdin {icp/twopi}
 
 * VCO phase in radians on cphase, and the divider
 vlock lock 0 dc {vctl0}
+vfref fref 0 dc {fref}
 gvco 0 phase vctl lock {twopi*kvco}
 cphase phase 0 1
 * The shunt gives the phase node its DC path. It is kept at 10 ohm because the DC loop gain is
@@ -40,7 +42,8 @@ op
 let vctl_op = v(vctl)
 let cp_op = v(cp)
 let vctl_ref = v(lock)
-print vctl_op cp_op vctl_ref
+let fref_hz = v(fref)
+print vctl_op cp_op vctl_ref fref_hz
 
 * loop gain
 set wr_singlescale

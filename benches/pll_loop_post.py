@@ -16,9 +16,9 @@ GAIN_LOW_MIN_DB = 20.0
 # two poles at the origin put a type II loop's phase near -180 degrees well below crossover
 LOW_PHASE_DEG = -180.0
 LOW_PHASE_SPAN_DEG = 90.0
-FIGURES = ("crossover_khz", "pm_deg", "gain_low_db")
+FIGURES = ("crossover_khz", "pm_deg", "pm_sampled_deg", "gain_low_db")
 # printed in place of the figures when the operating point fails, so that every row fails too
-FAILED = {"crossover_khz": 0.0, "pm_deg": 0.0, "gain_low_db": 0.0}
+FAILED = {"crossover_khz": 0.0, "pm_deg": 0.0, "pm_sampled_deg": 0.0, "gain_low_db": 0.0}
 
 
 def loop_rows(path):
@@ -78,14 +78,16 @@ def measure(folder):
     folder = Path(folder)
     log = folder / "run.log"
     text = read(log)
-    vctl, cp, reference = (scalar(text, name, log) for name in ("vctl_op", "cp_op", "vctl_ref"))
+    vctl, cp, reference, fref = (scalar(text, name, log) for name in ("vctl_op", "cp_op", "vctl_ref", "fref_hz"))
+    if not fref > 0 or not math.isfinite(fref):
+        raise PostError(f"{log}: fref_hz = {fref:g} is not a positive frequency")
     failures = operating_failures(vctl, cp, reference, stepping_notices(text))
 
     data = folder / DATA
     rows = loop_rows(data)
     if failures:
         lines = [f"pll_loop: operating point check FAILED: {failure}" for failure in failures]
-        lines.append("pll_loop: crossover, phase margin and low-frequency gain are printed as 0")
+        lines.append("pll_loop: crossover, both phase margins and low-frequency gain are printed as 0")
         return lines + [f"{name} = {FAILED[name]:.6g}" for name in FIGURES]
 
     gain_low = 20 * math.log10(rows[0][1])
@@ -96,7 +98,9 @@ def measure(folder):
         raise PostError(f"{data}: the phase of L is {rows[0][2]:.2f} degrees at {rows[0][0]:g} Hz, not within "
                         f"{LOW_PHASE_SPAN_DEG:g} of {LOW_PHASE_DEG:g}, so the loop is not a negative-feedback type II loop")
     frequency, phase = crossing(rows, data)
-    figures = {"crossover_khz": frequency / 1e3, "pm_deg": 180 + phase, "gain_low_db": gain_low}
+    # the PFD samples once a reference period, which costs wc T_ref / 2
+    figures = {"crossover_khz": frequency / 1e3, "pm_deg": 180 + phase,
+               "pm_sampled_deg": 180 + phase - 180 * frequency / fref, "gain_low_db": gain_low}
     lines = [f"pll_loop: vctl {vctl:.4f} V and cp {cp:.4f} V against vctl0 {reference:.4f} V"]
     return lines + [f"{name} = {figures[name]:.6g}" for name in FIGURES]
 

@@ -116,9 +116,9 @@ The plan was reviewed once before any design work, from the requirements and the
      - The lock-time prediction was linear, while an event-driven model of the sized loop, starting from a filter at 0 V, locks up to twice as late.
      - major
      - Lock time is predicted with an event-driven model that includes acquisition, and held against the lock bench within 30% at tt and one extreme corner.
-     - Not built yet (polnyq:pll:sizing, polnyq:pll:vco).
+     - In part. ``polnyq pll`` predicts the lock time from a filter at 0 V with the event-driven model of ``polnyq/sizing/lock.py`` (PFD with its reset delay, pump, the third-order filter, the VCO table) at every corner's R and C skew, beside the linear model from the same start: 10.5, 13.2 and 8.2 us at tt, ss and ff against 7.3, 9.8 and 4.7 us linear. ``tests/test_lock_model.py`` holds the event-driven model within 20% of the linear one from starts 0.1 V either side of the lock point, where the linear settling is known. The comparison with the lock bench comes with the VCO (polnyq:pll:vco).
    * - 21
      - The planned d_osc table extrapolates to zero frequency just below 0 V, where ngspice stalls or gives a spurious frequency, and the flipped-sense fault pins the control there. The PFD's sampling takes about 9 degrees off the continuous margin, and a single-pair idle-node buffer follows the output over part of the window only.
      - minor
      - Table points from -0.5 V to VDD + 0.5 V, positive and flat outside the 0.5 to 2.5 V window, a lock run fails when its control leaves that range, 60 degrees of sampled margin, and a buffer with a complementary input pair whose error is printed.
-     - Not built yet (polnyq:pll:vco, polnyq:pll:chargepump).
+     - In part. The sampled margin is built: ``polnyq pll`` solves the third-order filter for 60 degrees of sampled margin (69 degrees continuous at 500 kHz) and prints both margins at every corner, and the ``pll_loop`` bench prints ``pm_deg`` and ``pm_sampled_deg`` at all seven corners through signoff, 56.6 to 59.6 degrees sampled against the 55 degrees of the loop_margin row. ``tests/test_pll_loop_bench.py`` holds the bench within 2 degrees of the sizing's continuous margin at tt. The event-driven model flags a control voltage outside the table's range. The table, the lock bench's range check and the buffer come with the VCO and the pump (polnyq:pll:vco, polnyq:pll:chargepump).

@@ -34,7 +34,7 @@ def build(spec_path, table=None):
                     "loopfilter": {"ports": list(PORTS), "capacitors": capacitors, "resistors": resistors,
                                    "nominal": {name: getattr(design.nominal, name) for name in NETS}},
                     "bench": {"icp_a": design.icp, "kvco_hz_v": spec.kvco, "divider": spec.divider,
-                              "vctl_v": spec.vctl_lock}}}
+                              "vctl_v": spec.vctl_lock, "fref_hz": spec.fref}}}
 
 
 def write(spec_path, out_path):

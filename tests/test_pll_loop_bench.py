@@ -19,7 +19,7 @@ BENCH = ROOT / "benches" / "pll_loop.sp"
 POST = ROOT / "benches" / "pll_loop_post.py"
 STANDIN = ROOT / "tests" / "cases" / "loopfilter_standin.spice"
 PLAN = ROOT / "build" / "plan" / "pll.json"
-PLAN_KEYS = {"icp_a", "kvco_hz_v", "divider", "vctl_v"}
+PLAN_KEYS = {"icp_a", "kvco_hz_v", "divider", "vctl_v", "fref_hz"}
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 RESISTOR = "sky130_fd_pr__res_xhigh_po"
 CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
@@ -74,9 +74,9 @@ def data_text(frequencies, loop):
     return "\n".join([HEADER, *rows]) + "\n"
 
 
-def log_text(vctl=1.5, cp=1.5, reference=1.5, extra=""):
+def log_text(vctl=1.5, cp=1.5, reference=1.5, extra="", fref=10e6):
     return (f"No. of Data Rows : 1\nvctl_op = {vctl:.6e}\ncp_op = {cp:.6e}\nvctl_ref = {reference:.6e}\n"
-            f"{extra}No. of Data Rows : 501\n")
+            f"fref_hz = {fref:.6e}\n{extra}No. of Data Rows : 501\n")
 
 
 def run_folder(tmp_path, data=None, log=None):
@@ -126,6 +126,7 @@ def test_known_loop_is_read_back(tmp_path):
     crossover, margin = analytic_figures(NOMINAL, BENCH_PARAMS)
     assert figures["crossover_khz"] == pytest.approx(crossover / 1e3, rel=1e-3)
     assert figures["pm_deg"] == pytest.approx(margin, rel=1e-3)
+    assert figures["pm_sampled_deg"] == pytest.approx(margin - 180 * crossover / 10e6, rel=1e-3)
     assert figures["gain_low_db"] == pytest.approx(20 * math.log10(abs(loop_gain(1e3, NOMINAL, BENCH_PARAMS))), abs=1e-3)
     assert "FAILED" not in done.stdout
 
@@ -185,12 +186,17 @@ def test_missing_data_file_fails(tmp_path):
     fails_naming(run_post(folder), str(folder / post.DATA), "no such file")
 
 
+@pytest.mark.parametrize("fref", [0.0, -10e6])
+def test_reference_frequency_that_is_not_positive_fails(tmp_path, fref):
+    fails_naming(run_post(run_folder(tmp_path, nominal_data(), log_text(fref=fref))), "run.log", "fref_hz")
+
+
 def test_missing_log_fails(tmp_path):
     folder = run_folder(tmp_path, nominal_data(), None)
     fails_naming(run_post(folder), str(folder / "run.log"), "no such file")
 
 
-@pytest.mark.parametrize("name", ["vctl_op", "cp_op", "vctl_ref"])
+@pytest.mark.parametrize("name", ["vctl_op", "cp_op", "vctl_ref", "fref_hz"])
 def test_missing_op_value_fails(tmp_path, name):
     log = "".join(line + "\n" for line in log_text().splitlines() if not line.startswith(name))
     fails_naming(run_post(run_folder(tmp_path, nominal_data(), log)), "run.log", f"no value printed for {name}")
@@ -324,7 +330,7 @@ def test_bench_params_match_plan():
 def test_bench_annotates_every_plan_key():
     assert {key for _, key in bench_params().values()} == PLAN_KEYS
     assert {name: value for name, (value, _) in bench_params().items()} == {
-        "icp": pytest.approx(14e-6), "kvco": pytest.approx(100e6), "ndiv": 16, "vctl0": 1.5}
+        "icp": pytest.approx(14e-6), "kvco": pytest.approx(100e6), "ndiv": 16, "vctl0": 1.5, "fref": pytest.approx(10e6)}
 
 
 def test_param_check_finds_a_difference():
@@ -425,10 +431,10 @@ def measured_elements(folder, corner, vctl0):
     return elements
 
 
-def bench_deck(corner, keep=lambda line: True):
-    """The bench with the corner's model lines in place of its title and the stand-in filter included."""
+def bench_deck(corner, keep=lambda line: True, netlist=STANDIN):
+    """The bench with the corner's model lines in place of its title and a filter included, the stand-in by default."""
     lines = BENCH.read_text().split("\n")
-    head = passives.header(passives.corners()[corner]) + [f".include {STANDIN}"]
+    head = passives.header(passives.corners()[corner]) + [f".include {netlist}"]
     return "\n".join(head + [line for line in lines[1:] if keep(line)]) + "\n"
 
 
@@ -518,3 +524,48 @@ def test_deck_with_pump_sign_reversed_fails(tmp_path):
     assert reversed_pump != bench_deck("tt")
     done = run_post(simulate(tmp_path, reversed_pump))
     fails_naming(done, "not a negative-feedback type II loop")
+
+
+# the sized filter against the sizing
+
+SIZED = ROOT / "build" / "netlist" / "loopfilter.spice"
+
+
+@pytest.fixture(scope="module")
+def sized(tmp_path_factory):
+    from polnyq.sizing import pll
+    from polnyq.spec import load_pll
+    assert SIZED.exists(), f"{SIZED}: no netlist; run make netlists"
+    spec = load_pll(ROOT / "specs" / "pll.toml")
+    table = passives.load()
+    design = pll.size(spec, table)
+    predicted = {corner: result for corner, _, result in pll.corner_figures(spec, table, design, ["tt", "ss_3v0"])}
+    measured = {}
+    for corner in predicted:
+        folder = tmp_path_factory.mktemp(f"sized_{corner}")
+        simulate(folder, bench_deck(corner, netlist=SIZED))
+        done = run_post(folder)
+        assert done.returncode == 0, done.stderr
+        assert "FAILED" not in done.stdout, done.stdout
+        measured[corner] = printed(done.stdout)
+    return predicted, measured
+
+
+def test_bench_holds_the_sizing_at_tt(sized):
+    predicted, measured = sized
+    figures, expected = measured["tt"], predicted["tt"]
+    print(f"tt: crossover {figures['crossover_khz']:.2f} kHz against {expected.crossover / 1e3:.2f}, "
+          f"margin {figures['pm_deg']:.2f} deg against {expected.margin:.2f}")
+    assert figures["crossover_khz"] == pytest.approx(expected.crossover / 1e3, rel=0.10)
+    # the AC bench has no sampling delay, so it is held to the continuous margin
+    assert figures["pm_deg"] == pytest.approx(expected.margin, abs=2.0)
+    assert figures["pm_sampled_deg"] == pytest.approx(expected.sampled, abs=2.0)
+
+
+def test_bench_moves_to_ss_3v0_as_the_sizing_predicts(sized):
+    predicted, measured = sized
+    crossover = measured["ss_3v0"]["crossover_khz"] - measured["tt"]["crossover_khz"]
+    margin = measured["ss_3v0"]["pm_deg"] - measured["tt"]["pm_deg"]
+    assert math.copysign(1, crossover) == math.copysign(1, predicted["ss_3v0"].crossover - predicted["tt"].crossover)
+    assert math.copysign(1, margin) == math.copysign(1, predicted["ss_3v0"].margin - predicted["tt"].margin)
+    assert abs(crossover) > 0.05 * measured["tt"]["crossover_khz"]
