@@ -358,12 +358,15 @@ def build(spec_path):
     }
 
 
-def write(spec_path, out_path):
-    record = build(spec_path)
+def save(record, out_path):
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)
     out_path.write_text(json.dumps(record, indent=1) + "\n")
     return record
+
+
+def write(spec_path, out_path):
+    return save(build(spec_path), out_path)
 
 
 def read(path):

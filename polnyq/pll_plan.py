@@ -1,9 +1,6 @@
 """The PLL's plan record: the sized pump current and the loop filter's devices."""
 
-import json
-from pathlib import Path
-
-from polnyq import passives
+from polnyq import passives, plan
 from polnyq import spec as specs
 from polnyq.sizing import pll
 
@@ -22,13 +19,10 @@ def build(spec_path, table=None):
     design = pll.size(spec, table or passives.load())
     capacitors = {name: {"units": design.units[name], "side_um": spec.units_um[name], "top": NETS[name][0],
                          "bottom": NETS[name][1]}
-                  for name in ("c1", "c2", "c3") if design.units[name]}
+                  for name in ("c1", "c2", "c3")}
     resistors = {name: {"w_um": spec.resistor_width_um, "l_um": round(design.lengths_um[name], 3),
                         "ends": list(NETS[name]), "sub": "vss"}
-                 for name in ("r1", "r3") if design.lengths_um[name]}
-    if "r3" not in resistors:
-        raise specs.SpecError(f"{spec_path}: the loopfilter cell needs its third pole, so loop.c3_ratio must be "
-                              f"above 0")
+                 for name in ("r1", "r3")}
     return {"kind": "pll", "spec": str(spec_path),
             "pll": {"icp_a": design.icp,
                     "loopfilter": {"ports": list(PORTS), "capacitors": capacitors, "resistors": resistors,
@@ -38,8 +32,4 @@ def build(spec_path, table=None):
 
 
 def write(spec_path, out_path):
-    record = build(spec_path)
-    out_path = Path(out_path)
-    out_path.parent.mkdir(parents=True, exist_ok=True)
-    out_path.write_text(json.dumps(record, indent=1) + "\n")
-    return record
+    return plan.save(build(spec_path), out_path)

@@ -336,8 +336,9 @@ def load_pll(path):
                 "corners.margin_min", "pump.start", "pump.step", "pump.floor", "pump.headroom",
                 "filter.capacitance_max", "operating.vdd_min", "lock.tolerance", "lock.hold", "lock.record"):
         positive(key)
-    if values["c3_ratio"] < 0 or not math.isfinite(values["c3_ratio"]):
-        raise SpecError(f"{path}: loop.c3_ratio must not be negative, not {values['c3_ratio']:g}")
+    if not values["c3_ratio"] > 0 or not math.isfinite(values["c3_ratio"]):
+        raise SpecError(f"{path}: loop.c3_ratio must be positive, since the filter has its third pole, "
+                        f"not {values['c3_ratio']:g}")
     if not values["control_low"] < values["control_high"]:
         raise SpecError(f"{path}: vco.control_low must be below vco.control_high")
     if not values["frequency_low"] < values["frequency_high"]:

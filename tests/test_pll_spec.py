@@ -56,6 +56,7 @@ def test_missing_file(tmp_path):
     ({"filter.c3_unit": '"0.995 um"'}, "filter.c3_unit"),
     ({"filter.c1_unit": '"40.005 um"'}, "filter.c1_unit"),
     ({"loop.c3_ratio": "-0.01"}, "loop.c3_ratio"),
+    ({"loop.c3_ratio": "0.0"}, "loop.c3_ratio"),
     ({"pump.floor": '"101 uA"'}, "pump.floor"),
     ({"loop.phase_margin": "90.0"}, "loop.phase_margin"),
     ({"corners.crossover_min": '"501 kHz"'}, "loop.crossover"),

@@ -157,9 +157,6 @@ def realise(spec, table, ideal):
     units, problems = {}, []
     for name in ("c1", "c2", "c3"):
         value = getattr(ideal, name)
-        if name == "c3" and value == 0:
-            units[name] = 0
-            continue
         unit = unit_capacitance(table, "tt", spec.units_um[name])
         units[name] = max(1, round(value / unit))
         if value < unit:
@@ -168,9 +165,6 @@ def realise(spec, table, ideal):
     lengths = {}
     for name in ("r1", "r3"):
         value = getattr(ideal, name)
-        if name == "r3" and ideal.c3 == 0:
-            lengths[name] = 0.0
-            continue
         lengths[name] = resistor_length(table, spec.resistor_width_um, value)
         if lengths[name] > spec.resistor_max_length_um:
             problems.append(f"{name.upper()} of {value / 1e3:.1f} kohm needs {lengths[name]:.1f} um of "
@@ -184,10 +178,9 @@ def realise(spec, table, ideal):
 
 def at_corner(spec, table, units, lengths, corner):
     """Filter values of the drawn devices at a corner's R and C skew and temperature."""
-    values = {name: count * unit_capacitance(table, corner, spec.units_um[name]) if count else 0.0
-              for name, count in units.items()}
+    values = {name: count * unit_capacitance(table, corner, spec.units_um[name]) for name, count in units.items()}
     for name, length in lengths.items():
-        values[name] = passives.resistance(table, corner, spec.resistor_width_um, length) if length else 0.0
+        values[name] = passives.resistance(table, corner, spec.resistor_width_um, length)
     return Filter(**values)
 
 
@@ -199,7 +192,7 @@ def size(spec, table):
         icp = spec.pump_start - k * spec.pump_step
         ideal = solve(spec, icp)
         units, lengths, problems = realise(spec, table, ideal)
-        total = sum(count * unit_capacitance(table, "tt", spec.units_um[name]) for name, count in units.items() if count)
+        total = sum(count * unit_capacitance(table, "tt", spec.units_um[name]) for name, count in units.items())
         candidates.append((icp, total))
         if total <= spec.capacitance_max * (1 + 1e-9):
             if problems:
@@ -244,20 +237,18 @@ def trace(spec, table, icp, ideal, units, lengths, nominal):
                               EQUATIONS["solve"], (Input("Icp", icp, "A"), Input("PM_c", continuous_target(spec), "deg"),
                                                    Input("r3", spec.c3_ratio))))
     for name in ("c1", "c2", "c3"):
-        if units[name]:
-            side = spec.units_um[name]
-            results.append(Result(f"n_{name}", f"{name.upper()} units", units[name], "", EQUATIONS["units"],
-                                  (Input(name.upper(), getattr(ideal, name), "F"), Input("s", side * 1e-6, "m"),
-                                   Input("C_unit", unit_capacitance(table, "tt", side), "F"))))
-            results.append(Result(name.upper(), f"{name.upper()} drawn", getattr(nominal, name), "F", EQUATIONS["units"],
-                                  (Input("n", units[name]), Input("s", side * 1e-6, "m"))))
+        side = spec.units_um[name]
+        results.append(Result(f"n_{name}", f"{name.upper()} units", units[name], "", EQUATIONS["units"],
+                              (Input(name.upper(), getattr(ideal, name), "F"), Input("s", side * 1e-6, "m"),
+                               Input("C_unit", unit_capacitance(table, "tt", side), "F"))))
+        results.append(Result(name.upper(), f"{name.upper()} drawn", getattr(nominal, name), "F", EQUATIONS["units"],
+                              (Input("n", units[name]), Input("s", side * 1e-6, "m"))))
     for name in ("r1", "r3"):
-        if lengths[name]:
-            results.append(Result(f"l_{name}", f"{name.upper()} length", lengths[name] * 1e-6, "m", EQUATIONS["length"],
-                                  (Input(name.upper(), getattr(ideal, name), "ohm"),
-                                   Input("w", spec.resistor_width_um * 1e-6, "m"))))
-            results.append(Result(name.upper(), f"{name.upper()} drawn", getattr(nominal, name), "ohm",
-                                  EQUATIONS["length"], (Input("l", lengths[name] * 1e-6, "m"),)))
+        results.append(Result(f"l_{name}", f"{name.upper()} length", lengths[name] * 1e-6, "m", EQUATIONS["length"],
+                              (Input(name.upper(), getattr(ideal, name), "ohm"),
+                               Input("w", spec.resistor_width_um * 1e-6, "m"))))
+        results.append(Result(name.upper(), f"{name.upper()} drawn", getattr(nominal, name), "ohm",
+                              EQUATIONS["length"], (Input("l", lengths[name] * 1e-6, "m"),)))
     results.append(Result("C_total", "filter capacitance", nominal.total, "F", EQUATIONS["units"],
                           (Input("C_max", spec.capacitance_max, "F"),)))
     return results

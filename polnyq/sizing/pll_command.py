@@ -13,15 +13,13 @@ def loop_of(spec, design, values, vdd):
 def device_table(spec, design):
     lines = ["| element | device | count or length | size | value at tt |", "|---|---|---|---|---|"]
     for name in ("c1", "c2", "c3"):
-        if design.units[name]:
-            side = spec.units_um[name]
-            lines.append(f"| {name.upper()} | sky130_fd_pr__cap_mim_m3_1 | {design.units[name]} units | "
-                         f"{side:g} x {side:g} um | {trace.quantity_text(getattr(design.nominal, name), 'F')} |")
+        side = spec.units_um[name]
+        lines.append(f"| {name.upper()} | sky130_fd_pr__cap_mim_m3_1 | {design.units[name]} units | "
+                     f"{side:g} x {side:g} um | {trace.quantity_text(getattr(design.nominal, name), 'F')} |")
     for name in ("r1", "r3"):
-        if design.lengths_um[name]:
-            lines.append(f"| {name.upper()} | sky130_fd_pr__res_xhigh_po | l = {design.lengths_um[name]:g} um | "
-                         f"w = {spec.resistor_width_um:g} um | "
-                         f"{trace.quantity_text(getattr(design.nominal, name), 'ohm')} |")
+        lines.append(f"| {name.upper()} | sky130_fd_pr__res_xhigh_po | l = {design.lengths_um[name]:g} um | "
+                     f"w = {spec.resistor_width_um:g} um | "
+                     f"{trace.quantity_text(getattr(design.nominal, name), 'ohm')} |")
     return "\n".join(lines)
 
 

@@ -82,6 +82,19 @@ The delta row and its fault are 40 samples each by the locked row, at about 45 s
 
 The CI that landed the previous issue passed in 974 s, where a two-core clean clone of nearly the same commit took 2,006 s here, so it has more than two cores. An earlier eight-core sign-off run on branch issue12, before the noise bench, took 635 s for the spec group and 1,089 s for the faults.
 
+## The PLL
+
+`signoff run signoff/pll.toml` runs beside the integrator's sign-off. In this release it has one AC bench on the schematic of the loop filter (seven pll_loop runs of about 0.1 s each) and checks that the committed netlist equals the built one. Measured on 2026-12-24 at the commit that added it, under `taskset -c 0,1` on an otherwise quiet machine:
+
+| step | wall (s) |
+|---|---|
+| `signoff run signoff/pll.toml`, whole | 2.2 |
+| the PLL's tests (spec, sizing, lock model, passives and pll_loop bench, 232 tests) | 8.2 |
+| `polnyq pll specs/pll.toml`, with the lock model at seven corners | 1.8 |
+| `polnyq plan` and `polnyq netlist` for the PLL | 2.2 |
+
+So the PLL adds about 14 s to a two-core CI run today. The lock bench will add far more: its record is fixed at 24 us (the 20 us row, 20 reference cycles and a margin) at seven corners with an XSPICE VCO, and each PFD fault repeats it, so it is measured again when the lock bench lands.
+
 ## Verdict
 
 The two-core run takes 81.7 minutes against the 48 minutes that the budget allows and the 60 minutes of the requirement, so the budget does not close on two cores. Every record is at the least length its own figure allows: the settling bench's step limit went from 1 to 10 ns, the noise record holds 24 quiet phases with .noise at 10 points a decade, and the delta bench keeps one phase of warm-up and its reltol of 1e-4, because each further cut moved a figure (above). The rows set the rest: 40 delta samples and 40 again for the C1 fault, seven corners of settling, noise and their cm_shift cases. What is left to cut is the cost of a point, which is three quarters resistors. The extracted OTA's gate and tap meshes would need fewer fingers and contacts, which is a new OTA layout.
