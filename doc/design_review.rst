@@ -121,4 +121,4 @@ The plan was reviewed once before any design work, from the requirements and the
      - The planned d_osc table extrapolates to zero frequency just below 0 V, where ngspice stalls or gives a spurious frequency, and the flipped-sense fault pins the control there. The PFD's sampling takes about 9 degrees off the continuous margin, and a single-pair idle-node buffer follows the output over part of the window only.
      - minor
      - Table points from -0.5 V to VDD + 0.5 V, positive and flat outside the 0.5 to 2.5 V window, a lock run fails when its control leaves that range, 60 degrees of sampled margin, and a buffer with a complementary input pair whose error is printed.
-     - In part. The sampled margin is built: ``polnyq pll`` solves the third-order filter for 60 degrees of sampled margin (69 degrees continuous at 500 kHz) and prints both margins at every corner, and the ``pll_loop`` bench prints ``pm_deg`` and ``pm_sampled_deg`` at all seven corners through signoff, 56.6 to 59.6 degrees sampled against the 55 degrees of the loop_margin row. ``tests/test_pll_loop_bench.py`` holds the bench within 2 degrees of the sizing's continuous margin at tt. The event-driven model flags a control voltage outside the table's range. The table, the lock bench's range check and the buffer come with the VCO and the pump (polnyq:pll:vco, polnyq:pll:chargepump).
+     - In part. The sampled margin is built: ``polnyq pll`` solves the third-order filter for 60 degrees of sampled margin (69 degrees continuous at 500 kHz) and prints both margins at every corner, and the ``pll_loop`` bench prints ``pm_deg`` and ``pm_sampled_deg`` at all seven corners through signoff, 56.6 to 59.6 degrees sampled in the clean-clone CI run of commit 6cf0bc2 against the 55 degrees of the loop_margin row. ``tests/test_pll_loop_bench.py`` holds the bench within 2 degrees of the sizing's continuous margin at tt. The event-driven model flags a control voltage outside the table's range. The table, the lock bench's range check and the buffer come with the VCO and the pump (polnyq:pll:vco, polnyq:pll:chargepump).

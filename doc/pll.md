@@ -35,7 +35,7 @@ Above the zero the loop gain follows R1, so the high-R corners raise the crossov
 | ss_3v0, ss_3v6 | 560.8 | 560.7 | 66.73 | 66.65 | 56.56 | 13.2 | 9.8 |
 | ff_3v0, ff_3v6 | 437.4 | 437.3 | 67.23 | 67.19 | 59.33 | 8.2 | 4.7 |
 
-The sizing's figures are from `polnyq pll specs/pll.toml`, and the pll_loop figures from `signoff run signoff/pll.toml` on the schematic, both on 2026-12-24 with the filter above. The spec asks for a crossover from 400 to 600 kHz and at least 55 degrees of sampled margin at every corner.
+The sizing's figures are from `polnyq pll specs/pll.toml` at commit 6cf0bc2, and the pll_loop figures from `signoff run signoff/pll.toml` on the schematic in the clean-clone CI run of that commit, with the filter above. The spec asks for a crossover from 400 to 600 kHz and at least 55 degrees of sampled margin at every corner.
 
 ## Lock time
 
