@@ -81,6 +81,8 @@ class Corner:
     process: str
     vdd: float
     temp: float
+    res: str | None = None
+    cap: str | None = None
 
     @property
     def vds(self):
@@ -102,7 +104,7 @@ def corners(path=LIMITS):
     for number, entry in enumerate(data.get("corner", []), 1):
         try:
             corner = Corner(str(entry["name"]), str(entry["process"]), float(entry["vdd"]),
-                            float(entry["temp"]))
+                            float(entry["temp"]), entry.get("res"), entry.get("cap"))
         except (KeyError, TypeError, ValueError):
             raise DeviceError(f"{path}: corner entry {number} needs name, process, vdd and temp") from None
         found[corner.name] = corner

@@ -8,10 +8,10 @@ from pathlib import Path
 
 import numpy as np
 
-from polnyq import ngspice
+from polnyq import devices, ngspice
 from polnyq.devices import END, NUMBER
 from polnyq.layout import rules
-from polnyq.spec import read_toml
+from polnyq.spec import XHIGH_PO_WIDTHS_UM
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "pll.limits.toml"
@@ -27,36 +27,22 @@ class PassiveError(ValueError):
     pass
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    res: str | None = None
-    cap: str | None = None
+Corner = devices.Corner
 
 
 def corners(path=LIMITS):
-    """Sign-off corners of a limits file, in its order."""
-    path = Path(path)
-    data = read_toml(path, PassiveError, "limits file")
-    found = {}
-    for number, entry in enumerate(data.get("corner", []), 1):
-        try:
-            corner = Corner(str(entry["name"]), str(entry["process"]), float(entry["vdd"]), float(entry["temp"]),
-                            entry.get("res"), entry.get("cap"))
-        except (KeyError, TypeError, ValueError):
-            raise PassiveError(f"{path}: corner entry {number} needs name, process, vdd and temp") from None
+    """Sign-off corners of a limits file, in its order, each with its R and C skew."""
+    try:
+        found = devices.corners(path)
+    except devices.DeviceError as problem:
+        raise PassiveError(str(problem)) from None
+    for corner in found.values():
         if corner.process not in PROCESSES:
             raise PassiveError(f"{path}: corner {corner.name} has unknown process {corner.process!r}")
         for kind in ("res", "cap"):
             if getattr(corner, kind) not in SKEWS:
                 raise PassiveError(f"{path}: corner {corner.name} has {kind} = {getattr(corner, kind)!r}, "
                                    f"not high or low")
-        found[corner.name] = corner
-    if not found:
-        raise PassiveError(f"{path}: no [[corner]] entries")
     return found
 
 
@@ -85,7 +71,7 @@ def header(corner):
 # loop filter devices
 RESISTOR = "sky130_fd_pr__res_xhigh_po"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
-WIDTHS_UM = (0.35, 0.69, 1.41, 2.85, 5.73)
+WIDTHS_UM = XHIGH_PO_WIDTHS_UM
 LENGTHS_UM = (10.0, 100.0)
 SIDES_UM = (5.0, 20.0, 40.0)
 

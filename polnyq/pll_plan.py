@@ -25,8 +25,7 @@ def build(spec_path, table=None):
                  for name in ("r1", "r3")}
     return {"kind": "pll", "spec": str(spec_path),
             "pll": {"icp_a": design.icp,
-                    "loopfilter": {"ports": list(PORTS), "capacitors": capacitors, "resistors": resistors,
-                                   "nominal": {name: getattr(design.nominal, name) for name in NETS}},
+                    "loopfilter": {"ports": list(PORTS), "capacitors": capacitors, "resistors": resistors},
                     "bench": {"icp_a": design.icp, "kvco_hz_v": spec.kvco, "divider": spec.divider,
                               "vctl_v": spec.vctl_lock, "fref_hz": spec.fref}}}
 

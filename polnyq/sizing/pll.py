@@ -1,7 +1,7 @@
 """Pump current and third-order passive loop filter of the charge-pump PLL."""
 
 import math
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 
 import numpy as np
 from scipy.optimize import brentq, fsolve
@@ -119,7 +119,7 @@ def solve(spec, icp):
     def filter_of(x):
         c1, c2, r1 = (float(value) for value in np.exp(x))
         c3 = spec.c3_ratio * c2
-        return Filter(c1=float(c1), c2=float(c2), c3=float(c3), r1=float(r1), r3=float(tau3 / c3) if c3 > 0 else 0.0)
+        return Filter(c1=c1, c2=c2, c3=c3, r1=r1, r3=tau3 / c3 if c3 > 0 else 0.0)
 
     def phase(values, omega):
         return math.degrees(np.angle(loop_gain(omega / (2 * math.pi), icp, spec.kvco, spec.divider, values)))
@@ -139,13 +139,9 @@ def solve(spec, icp):
     return filter_of(x)
 
 
-def unit_capacitance(table, corner, side_um):
-    return passives.capacitance(table, corner, side_um)
-
-
 def resistor_length(table, width_um, resistance):
     """Length on the grid that gives this resistance at tt; R is linear in l at a fixed width."""
-    short, long = 10.0, 100.0
+    short, long = passives.LENGTHS_UM
     r_short = passives.resistance(table, "tt", width_um, short)
     r_long = passives.resistance(table, "tt", width_um, long)
     length = short + (resistance - r_short) * (long - short) / (r_long - r_short)
@@ -157,7 +153,7 @@ def realise(spec, table, ideal):
     units, problems = {}, []
     for name in ("c1", "c2", "c3"):
         value = getattr(ideal, name)
-        unit = unit_capacitance(table, "tt", spec.units_um[name])
+        unit = passives.capacitance(table, "tt", spec.units_um[name])
         units[name] = max(1, round(value / unit))
         if value < unit:
             problems.append(f"{name.upper()} needs {value * 1e15:.1f} fF, under one {spec.units_um[name]:g} um "
@@ -178,7 +174,7 @@ def realise(spec, table, ideal):
 
 def at_corner(spec, table, units, lengths, corner):
     """Filter values of the drawn devices at a corner's R and C skew and temperature."""
-    values = {name: count * unit_capacitance(table, corner, spec.units_um[name]) for name, count in units.items()}
+    values = {name: count * passives.capacitance(table, corner, spec.units_um[name]) for name, count in units.items()}
     for name, length in lengths.items():
         values[name] = passives.resistance(table, corner, spec.resistor_width_um, length)
     return Filter(**values)
@@ -192,7 +188,7 @@ def size(spec, table):
         icp = spec.pump_start - k * spec.pump_step
         ideal = solve(spec, icp)
         units, lengths, problems = realise(spec, table, ideal)
-        total = sum(count * unit_capacitance(table, "tt", spec.units_um[name]) for name, count in units.items())
+        total = sum(count * passives.capacitance(table, "tt", spec.units_um[name]) for name, count in units.items())
         candidates.append((icp, total))
         if total <= spec.capacitance_max * (1 + 1e-9):
             if problems:
@@ -240,7 +236,7 @@ def trace(spec, table, icp, ideal, units, lengths, nominal):
         side = spec.units_um[name]
         results.append(Result(f"n_{name}", f"{name.upper()} units", units[name], "", EQUATIONS["units"],
                               (Input(name.upper(), getattr(ideal, name), "F"), Input("s", side * 1e-6, "m"),
-                               Input("C_unit", unit_capacitance(table, "tt", side), "F"))))
+                               Input("C_unit", passives.capacitance(table, "tt", side), "F"))))
         results.append(Result(name.upper(), f"{name.upper()} drawn", getattr(nominal, name), "F", EQUATIONS["units"],
                               (Input("n", units[name]), Input("s", side * 1e-6, "m"))))
     for name in ("r1", "r3"):
@@ -274,6 +270,3 @@ def misses(spec, rows):
                          f"{spec.margin_min:g} degrees")
     return found
 
-
-def with_filter(loop, values):
-    return replace(loop, c1=values.c1, c2=values.c2, c3=values.c3, r1=values.r1, r3=values.r3)

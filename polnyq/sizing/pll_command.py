@@ -38,8 +38,8 @@ def corner_table(rows, locks):
 
 def run(args):
     spec = specs.load_pll(args.spec)
-    table = passives.load(args.table) if args.table else passives.load()
-    corners = passives.corners(args.limits) if args.limits else passives.corners()
+    table = passives.load(args.table or passives.TABLE, args.limits or passives.LIMITS)
+    corners = table.corners
     try:
         design = pll.size(spec, table)
     except pll.SizingError as problem:
